@@ -1,0 +1,142 @@
+opamp1 loop gain in its integrator, Tian's method
+.param vmid={vdd/2}
+
+* OP-AMP AND PROBES
+xdut vgp vgn outp outn odp odn trimp trimn ibop1 vdd 0 opamp1
+vprp outp odp dc 0 ac 0
+vprn outn odn dc 0 ac 0
+iprp 0 outp dc 0 ac 0
+iprn 0 outn dc 0 ac 0
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+xbias vdd ibop1 ibop2 ibtrim vdd 0 bias
+xd2 ibop2 ibop2 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdt ibtrim ibtrim 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* INTEGRATING CAPACITORS
+xcip1 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip2 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip3 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip4 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip5 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip6 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip7 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip8 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin1 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin2 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin3 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin4 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin5 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin6 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin7 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin8 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+
+* INPUT AND DAC RESISTORS, HELD PHASE
+xrip vgp inrp 0 sky130_fd_pr__res_high_po_0p35 l=1004
+xrdp vgp dacp 0 sky130_fd_pr__res_high_po_0p35 l=1004
+xrin vgn inrn 0 sky130_fd_pr__res_high_po_0p35 l=1004
+xrdn vgn dacn 0 sky130_fd_pr__res_high_po_0p35 l=1004
+vinp inrp 0 {vcm}
+vinn inrn 0 {vcm}
+vdacp dacp 0 {vcm}
+vdacn dacn 0 {vcm}
+* wire and switch estimate
+cvgp vgp 0 0.5p
+cvgn vgn 0 0.5p
+
+* OUTPUT LOADS
+xrsp outp sum 0 sky130_fd_pr__res_high_po_0p35 l=2118
+xrsn outn sum 0 sky130_fd_pr__res_high_po_0p35 l=2118
+xr2p outp vg2 0 sky130_fd_pr__res_high_po_0p35 l=6686
+xr2n outn vg2 0 sky130_fd_pr__res_high_po_0p35 l=6686
+vsum sum 0 {vmid}
+vvg2 vg2 0 {vmid}
+* wire estimate
+coutp outp 0 0.2p
+coutn outn 0 0.2p
+
+.control
+set num_threads=1
+save outp outn vdd vprp#branch vprn#branch
+op
+let out_cm_v = (v(outp)+v(outn))/2
+let out_diff_v = v(outp)-v(outn)
+print out_cm_v out_diff_v
+let railcount = (v(outp) lt 0.2) + (v(outn) lt 0.2) + (v(outp) gt v(vdd)-0.2) + (v(outn) gt v(vdd)-0.2)
+
+* DIFFERENTIAL LOOP
+alter @vprp[acmag] = 1
+alter @vprn[acmag] = 1
+alter @vprn[acphase] = 180
+ac dec 40 0.01 100meg
+let vfwd = (v(outp) - v(outn))/2
+alter @vprp[acmag] = 0
+alter @vprn[acmag] = 0
+alter @iprp[acmag] = 1
+alter @iprn[acmag] = 1
+alter @iprn[acphase] = 180
+ac dec 40 0.01 100meg
+let iamp = (i(vprp) - i(vprn))/2
+let tv = (1 - ac1.vfwd)/ac1.vfwd
+let ti = iamp/(1 - iamp)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let gdb = db(loop)
+let gph = 180/pi*cph(loop)
+let f = real(frequency)
+let n = length(gdb)
+let k = 0
+let hit = -1
+while k lt n - 1
+  if gdb[k] ge 0 and gdb[k+1] lt 0
+    let hit = k
+  end
+  let k = k + 1
+end
+if hit ge 0 and op1.railcount = 0
+  let x = gdb[hit]/(gdb[hit] - gdb[hit+1])
+  let unity_gain_hz = exp(ln(f[hit]) + x*(ln(f[hit+1]) - ln(f[hit])))
+  let pm = 180 + gph[hit] + x*(gph[hit+1] - gph[hit])
+  let phase_margin_deg = pm - 360*floor((pm + 180)/360)
+  print phase_margin_deg unity_gain_hz
+end
+
+* COMMON-MODE LOOP
+alter @iprp[acmag] = 0
+alter @iprn[acmag] = 0
+alter @vprp[acmag] = 1
+alter @vprn[acmag] = 1
+alter @vprn[acphase] = 0
+ac dec 40 0.01 100meg
+let vfwd = (v(outp) + v(outn))/2
+alter @vprp[acmag] = 0
+alter @vprn[acmag] = 0
+alter @iprp[acmag] = 1
+alter @iprn[acmag] = 1
+alter @iprn[acphase] = 0
+ac dec 40 0.01 100meg
+let iamp = (i(vprp) + i(vprn))/2
+let tv = (1 - ac3.vfwd)/ac3.vfwd
+let ti = iamp/(1 - iamp)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let gdb = db(loop)
+let gph = 180/pi*cph(loop)
+let f = real(frequency)
+let n = length(gdb)
+let k = 0
+let hit = -1
+while k lt n - 1
+  if gdb[k] ge 0 and gdb[k+1] lt 0
+    let hit = k
+  end
+  let k = k + 1
+end
+if hit ge 0 and op1.railcount = 0
+  let x = gdb[hit]/(gdb[hit] - gdb[hit+1])
+  let cmfb_unity_gain_hz = exp(ln(f[hit]) + x*(ln(f[hit+1]) - ln(f[hit])))
+  let pm = 180 + gph[hit] + x*(gph[hit+1] - gph[hit])
+  let cmfb_phase_margin_deg = pm - 360*floor((pm + 180)/360)
+  print cmfb_phase_margin_deg cmfb_unity_gain_hz
+end
+.endc
+.end

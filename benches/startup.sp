@@ -1,0 +1,80 @@
+bias start-up after a slow supply ramp and enable toggles
+.param ramp=10m
+
+* SUPPLY AND ENABLE
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+ven enr 0 pwl(0 0 {ramp} {vdd} 11m {vdd} {11m+2n} 0 11.5m 0 {11.5m+2n} {vdd} 12m {vdd} {12m+2n} 0 12.5m 0 {12.5m+2n} {vdd})
+ren enr en 1k
+cen en 0 5f
+
+* BIAS AND ITS LOADS
+xbias en ibop1 ibop2 ibtrim vdd 0 bias
+xd2 ibop2 ibop2 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdt ibtrim ibtrim 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdut vgp vgn outp outn outp outn trimp trimn ibop1 vdd 0 opamp1
+
+* INTEGRATING CAPACITORS
+xcip1 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip2 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip3 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip4 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip5 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip6 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip7 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcip8 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin1 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin2 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin3 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin4 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin5 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin6 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin7 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+xcin8 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+
+* INPUT AND DAC RESISTORS, HELD PHASE
+xrip vgp inrp 0 sky130_fd_pr__res_high_po_0p35 l=1004
+xrdp vgp dacp 0 sky130_fd_pr__res_high_po_0p35 l=1004
+xrin vgn inrn 0 sky130_fd_pr__res_high_po_0p35 l=1004
+xrdn vgn dacn 0 sky130_fd_pr__res_high_po_0p35 l=1004
+vinp inrp 0 {vcm}
+vinn inrn 0 {vcm}
+vdacp dacp 0 {vcm}
+vdacn dacn 0 {vcm}
+* wire and switch estimate
+cvgp vgp 0 0.5p
+cvgn vgn 0 0.5p
+
+* OUTPUT LOADS
+xrsp outp sum 0 sky130_fd_pr__res_high_po_0p35 l=2118
+xrsn outn sum 0 sky130_fd_pr__res_high_po_0p35 l=2118
+xr2p outp vg2 0 sky130_fd_pr__res_high_po_0p35 l=6686
+xr2n outn vg2 0 sky130_fd_pr__res_high_po_0p35 l=6686
+rmid1 vdd sum 100k
+rmid2 sum 0 100k
+rvg2 vg2 sum 1k
+* wire estimate
+coutp outp 0 0.2p
+coutn outn 0 0.2p
+
+.save v(vdd) v(en) @m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xms.msky130_fd_pr__pfet_01v8[id] @m.xbias.xms2.msky130_fd_pr__pfet_01v8[id] @m.xbias.xdn3.msky130_fd_pr__nfet_01v8[id]
+.tran 2u 13.5m 0 20u
+
+.control
+set num_threads=1
+run
+let core = abs(@m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id])
+let helper = abs(@m.xbias.xms.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xms2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xdn3.msky130_fd_pr__nfet_01v8[id])
+meas tran core_ramp avg core from=10.8m to=10.95m
+meas tran core_enable avg core from=13.3m to=13.45m
+meas tran helper_ramp avg helper from=10.8m to=10.95m
+meas tran helper_enable avg helper from=13.3m to=13.45m
+meas tran core_off avg core from=12.3m to=12.45m
+let bias_ua = core_ramp*1e6
+let ramp_ratio = core_ramp/core_enable
+let share_ramp = helper_ramp/core_ramp
+let share_enable = helper_enable/core_enable
+let startup_share = share_ramp*(share_ramp gt share_enable) + share_enable*(share_ramp le share_enable)
+let off_na = core_off*1e9
+print bias_ua ramp_ratio startup_share off_na
+.endc
+.end

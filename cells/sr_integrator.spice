@@ -1,0 +1,81 @@
+.subckt sr_integrator inp inn vrefp vrefn x1p x1n odp odn p1 p1b p2 p2b p2b1 p2b1b p2b0 p2b0b rst trim5 trim4 trim3 trim2 trim1 trim0 ibop1 ibtrim vdd vss
+
+* INPUT RESISTORS
+* 990k so that the 10k source makes the same 1 Meg as the DAC branch
+xrinp inp ip vss sky130_fd_pr__res_high_po_0p35 l=994
+xrinn inn in vss sky130_fd_pr__res_high_po_0p35 l=994
+
+* DAC RESISTORS
+* Never switched at the reference end, so VREFP sees a constant load
+xrdacp vrefp da vss sky130_fd_pr__res_high_po_0p35 l=1004  $ 1 Meg, c1 = T/(2 Rdac Cint)
+xrdacn vrefn db vss sky130_fd_pr__res_high_po_0p35 l=1004
+
+* PHI1 INPUT SWITCHES
+* Half-micron gates, because off-state leakage from minimum-length switches at
+* the virtual ground leaked the integrator below 1 Hz
+xmsipn ip p1 vgp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsipp ip p1b vgp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsinn in p1 vgn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsinp in p1b vgn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PHI2 INPUT DUMP
+* The input resistors are shorted together while the DAC runs, so the source sees one load in both phases
+xmdmin ip p2 in vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdmip ip p2b in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PHI2 DAC SWITCHES
+* With b high VREFP's branch goes to vgn, which pulls x1 down against the input
+xmdap1n da p2b1 vgn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdap1p da p2b1b vgn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdbp1n db p2b1 vgp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdbp1p db p2b1b vgp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdap0n da p2b0 vgp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdap0p da p2b0b vgp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdbp0n db p2b0 vgn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdbp0p db p2b0b vgn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PHI1 DAC DUMP
+xmdmdn da p1 db vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdmdp da p1b db vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* INTEGRATING CAPACITORS
+* 24.4 pF a side as eight 3.05 pF units, each its own instance for the common-centroid array
+xcia0 vgp x1n sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9  $ top plate on the virtual ground, bottom plate on the driven output
+xcia1 vgp x1n sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcia2 vgp x1n sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcia3 vgp x1n sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcia4 vgp x1n sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcia5 vgp x1n sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcia6 vgp x1n sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcia7 vgp x1n sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcib0 vgn x1p sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcib1 vgn x1p sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcib2 vgn x1p sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcib3 vgn x1p sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcib4 vgn x1p sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcib5 vgn x1p sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcib6 vgn x1p sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+xcib7 vgn x1p sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
+
+* RESET
+xinvr rst vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
+xmrsan vgp rst x1n vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrsap vgp rstb x1n vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrsbn vgn rst x1p vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrsbp vgn rstb x1p vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* OP-AMP AND TRIM
+xop vgp vgn x1p x1n odp odn trimp trimn ibop1 vdd vss opamp1
+xtrim trim5 trim4 trim3 trim2 trim1 trim0 vrefp vrefn trimp trimn vti vti ibtrim vdd vss trim_dac
+
+* WIRE ESTIMATES
+cwvgp vgp vss 100f  $ switch drains and the run to the op-amp
+cwvgn vgn vss 100f
+cwip ip vss 20f
+cwin in vss 20f
+cwda da vss 20f
+cwdb db vss 20f
+cwx1p x1p vss 50f
+cwx1n x1n vss 50f
+
+.ends sr_integrator

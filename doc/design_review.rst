@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again from a second
+reading of the plan and the specification. Each fault below was shown by a
+worked case. The table keeps the failing case, how serious it is, the fix or
+the reason for none, what covers it, and where it stands now.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - Held-phase benches rail opamp1, because the DAC or trim current has no
+       DC return through Cint.
+     - serious
+     - In the held-phase benches VREFP, VREFN and the inputs sit at common
+       mode and the trim code is 0.
+     - integrator1_noise and integrator1_loop print the output operating point
+       and rail_margin_v, held by a project row at 0.2 V or more. The noise
+       total is withheld when it fails.
+     - in place
+   * - 2
+     - The CMFB loop was measured without the CMFB, because the sensing
+       resistors sat on the op-amp side of the probe.
+     - serious
+     - Each op-amp has output-stage drains (od) apart from its loaded outputs
+       (out). The sensing resistors and every load sit on out, and keisrmod
+       joins them.
+     - integrator1_loop and integrator2_loop open the loop between od and out
+       and print both margins with their unity-gain frequencies.
+     - in place
+   * - 3
+     - The trim step drifted with temperature through a diode in series with
+       R_T and a strong-inversion bias core.
+     - serious
+     - An amplifier forces a quarter of the reference across R_T, and the bias
+       core runs the input pair's device at its current density.
+     - trim_dac (step_drift_pct at most 2) and trim_dac_loop (phase margin at
+       least 45 degrees at both temperature ends), project rows.
+     - in place
+   * - 4
+     - A binary search on the sign of the density error leaves a one-sided
+       error, and a plain mean over N periods has an end error.
+     - serious
+     - The search compares its last two codes and keeps the one nearer zero.
+       The tester's window rule goes with the model.
+     - The trim bench on transistors keeps the better of its last two codes.
+       The model's search and its pytest cases are not built yet and are
+       listed in signoff/pending.
+     - partly built
+   * - 5
+     - Mismatch draws follow netlist order, so an offset from one deck is not
+       the offset inside sr_integrator.
+     - serious
+     - Search and confirmation run in one ngspice session on one netlist.
+     - The trim bench prints offset_code0_mv and trim_code for every sample.
+     - in place
+   * - 6
+     - The DC offset bench could read a dead or railed integrator as zero
+       offset.
+     - serious
+     - Release the reset, let the common mode settle, measure the drift, and
+       check that x1 moves by c1 per volt per period within 20%.
+     - The trim bench waits 10 periods (four R*Cint, where the plan asked for
+       25, to fit its CPU budget) and measures over 6. It checks the slope
+       against the test voltage at 27 C and 1.8 V, and at the supply and
+       temperature ends it checks the DAC step of x1 against its nominal size
+       within 20%. It withholds offset_mv when a check fails and says why.
+     - in place, with the shorter wait
+   * - 7
+     - The whole-circuit density cannot see a dead second integrator.
+     - serious
+     - The modulator bench prints the peak states over its window.
+     - Project rows x1_peak_tt and x2_peak_tt hold them within 30% of the
+       ideal loop's values. The model's comparison waits for the model.
+     - in place
+   * - 8
+     - A start-up device that never turns off passes.
+     - minor
+     - The startup bench prints the start-up branch share and toggles EN.
+     - Project row startup_share below 1%.
+     - in place
+   * - 9
+     - The 10 kOhm source lowers the input gain by 1%.
+     - minor
+     - Rin is 990 kOhm.
+     - The ones-density rows.
+     - in place
+   * - 10
+     - A 256-period window eats the model agreement goal.
+     - minor
+     - The model reports its density over at least 16,384 periods.
+     - The density agreement goals, once the model exists.
+     - not built yet
+   * - 11
+     - CI time fills the 30-minute aim.
+     - minor
+     - Capped bench times, faults on short benches.
+     - CI's own time, recorded in the README.
+     - in place
+   * - 12
+     - The dynamic-range stretch row has about 1 dB of margin.
+     - minor
+     - dr_db against a 1.2 V sine with the quantisation floor from small
+       inputs, circuit noise aimed at 12 uVrms.
+     - The dynamic_range stretch row, once the model exists.
+     - not built yet
+   * - 13
+     - The core area is nearer 0.06 mm2.
+     - minor
+     - The area is quoted as 0.06 mm2.
+     - The analog configuration's area figure, once the core is drawn.
+     - not built yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - The comparator's latch drove the DAC steering directly, so a fast
+       decision could change the DAC bit before phi2 had ended, and the DAC
+       charge would depend on decision time.
+     - serious
+     - The DAC is steered by DOUT, the copy of b that the control logic takes
+       on the falling edge of CLK. It settles within the dead time before phi2
+       starts and holds until the next falling edge.
+     - The modulator bench runs that wiring. The control bench checks that
+       DOUT changes only on the falling edge.
+     - fixed
+   * - 2
+     - A dead or miswired second integrator passes every density row.
+     - serious
+     - Project rows on the peak states, as first review item 7.
+     - x1_peak_tt and x2_peak_tt, and the planted fault on integrator 2's
+       reset polarity once it is entered.
+     - fixed
+   * - 3
+     - The tester's trim procedure on the bitstream is never built or run.
+     - serious
+     - It belongs to the model, with a window of at least 32,768 periods.
+     - Listed in signoff/pending until the model exists.
+     - not built yet
+   * - 4
+     - With RC 20% low at 1.62 V, x2 reaches 0.98 V differential after reset
+       at -0.9 V input, which op-amp 2 cannot swing.
+     - serious
+     - c2 is 0.15 (R2 6.66 MOhm, C2 9.77 pF), and k2 rises to 7.63 to keep
+       the NTF. The ideal loop then peaks at 0.59 V differential in that case.
+       At +0.3 V the ideal x2 peak becomes 0.075 V.
+     - x2_peak_tt holds the new value. The low-RC, 1.62 V check of
+       stable_input_v waits for the model.
+     - fixed in the circuit, model check not built yet
+   * - 5
+     - No row judges the stability of the trim DAC's V-to-I amplifier.
+     - serious
+     - Project rows on its phase margin and on the step drift.
+     - trim_dac_loop.phase_margin_deg at least 45 degrees at every corner and
+       both temperature ends, trim_dac.step_drift_pct at most 2 at every
+       corner.
+     - fixed
