@@ -36,6 +36,14 @@ rt2 trimsrc trim2 1k
 rt1 trimsrc trim1 1k
 rt0 trimsrc trim0 1k
 
+* TIME-STEP MARKS
+* Corners 1 to 128 ns after each clock edge make ngspice shorten its steps
+* there. With 7 ns steps over the comparator's latch the trapezoidal rule rang
+* and flipped a few decisions, and at ff the flip-flops missed captures. The
+* source drives a resistor alone and touches no circuit node.
+vmark mark 0 pwl(0 0 1n 1 2n 0 4n 1 8n 0 16n 1 32n 0 64n 1 128n 0 {period/2} 0 {period/2 + 1n} 1 {period/2 + 2n} 0 {period/2 + 4n} 1 {period/2 + 8n} 0 {period/2 + 16n} 1 {period/2 + 32n} 0 {period/2 + 64n} 1 {period/2 + 128n} 0 {period} 0) r=0
+rmark mark 0 1k
+
 * MACRO AND ITS LOAD
 xdut vdd 0 vrefp vrefn inp inn clk en trim5 trim4 trim3 trim2 trim1 trim0 dout keisrmod
 xload clk dout 0 0 vdd vdd qout sky130_fd_sc_hd__dfxtp_1

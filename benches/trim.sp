@@ -78,7 +78,7 @@ alterparam vtb = $step
 alterparam cb4 = 1
 alterparam tchange2 = 2.5634765625e-4
 reset
-tran 500n 332.1u
+tran 500n 332.1u uic
 let x1 = v(x1p) - v(x1n)
 meas tran a0 find x1 at=117.1375u
 meas tran a1 find x1 at=175.73125u
@@ -118,12 +118,16 @@ let high = $low + 1
 set high = "$&high"
 
 * RUN 2: THE TWO CODES
-let magnitude = abs($low)
-let bit4 = floor(magnitude/16)
-let bit3 = floor((magnitude - 16*bit4)/6)
-let bit2 = floor((magnitude - 16*bit4 - 8*bit3)/4)
-let bit1 = floor((magnitude - 16*bit4 - 8*bit3 - 4*bit2)/2)
-let bit0 = magnitude - 16*bit4 - 8*bit3 - 4*bit2 - 2*bit1
+let rest = abs($low)
+let bit4 = rest ge 16
+let rest = rest - 16*bit4
+let bit3 = rest ge 8
+let rest = rest - 8*bit3
+let bit2 = rest ge 4
+let rest = rest - 4*bit2
+let bit1 = rest ge 2
+let rest = rest - 2*bit1
+let bit0 = rest ge 1
 let bit5 = $low lt 0
 alterparam ca5 = $&bit5
 alterparam ca4 = $&bit4
@@ -131,12 +135,16 @@ alterparam ca3 = $&bit3
 alterparam ca2 = $&bit2
 alterparam ca1 = $&bit1
 alterparam ca0 = $&bit0
-let magnitude = abs($high)
-let bit4 = floor(magnitude/16)
-let bit3 = floor((magnitude - 16*bit4)/6)
-let bit2 = floor((magnitude - 16*bit4 - 8*bit3)/4)
-let bit1 = floor((magnitude - 16*bit4 - 8*bit3 - 4*bit2)/2)
-let bit0 = magnitude - 16*bit4 - 8*bit3 - 4*bit2 - 2*bit1
+let rest = abs($high)
+let bit4 = rest ge 16
+let rest = rest - 16*bit4
+let bit3 = rest ge 8
+let rest = rest - 8*bit3
+let bit2 = rest ge 4
+let rest = rest - 4*bit2
+let bit1 = rest ge 2
+let rest = rest - 2*bit1
+let bit0 = rest ge 1
 let bit5 = $high lt 0
 alterparam cb5 = $&bit5
 alterparam cb4 = $&bit4
@@ -148,7 +156,7 @@ alterparam vtb = 0
 alterparam tchange1 = 8.056640625e-5
 alterparam tchange2 = 1.7822265625e-4
 reset
-tran 500n 254u
+tran 500n 254u uic
 let x1 = v(x1p) - v(x1n)
 meas tran a0 find x1 at=117.1375u
 meas tran a1 find x1 at=175.73125u
@@ -167,12 +175,16 @@ set worst = "$&offset_nominal_mv"
 * first window, against its nominal size, scales the slope and shows that
 * the integrator still moves by c1.
 let chosen = trim_code
-let magnitude = abs(chosen)
-let bit4 = floor(magnitude/16)
-let bit3 = floor((magnitude - 16*bit4)/6)
-let bit2 = floor((magnitude - 16*bit4 - 8*bit3)/4)
-let bit1 = floor((magnitude - 16*bit4 - 8*bit3 - 4*bit2)/2)
-let bit0 = magnitude - 16*bit4 - 8*bit3 - 4*bit2 - 2*bit1
+let rest = abs(chosen)
+let bit4 = rest ge 16
+let rest = rest - 16*bit4
+let bit3 = rest ge 8
+let rest = rest - 8*bit3
+let bit2 = rest ge 4
+let rest = rest - 4*bit2
+let bit1 = rest ge 2
+let rest = rest - 2*bit1
+let bit0 = rest ge 1
 let bit5 = chosen lt 0
 alterparam ca5 = $&bit5
 alterparam ca4 = $&bit4
@@ -199,7 +211,7 @@ dowhile $condition le 4
   else
     option temp = 85
   end
-  tran 500n 175.9u
+  tran 500n 175.9u uic
   let x1 = v(x1p) - v(x1n)
   meas tran a0 find x1 at=117.1375u
   meas tran a1 find x1 at=175.73125u

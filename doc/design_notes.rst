@@ -25,6 +25,11 @@ Bias
   on the outputs, biased from two small diode stacks. The core now moves
   0.3% over the supply range, and R_B was shortened from l=185 to l=155 to
   bring the core back to 0.48 uA.
+- With the cascodes in place the core did not start after a 10 ms ramp at
+  ss, -20 C. Cause: the NMOS cascode's gate is biased from a copy of the
+  core, so while the core is off the cascode is off too and the kick into ng
+  cannot pull pg down. Fix: a second kick device, gated by the same arm node,
+  lifts the cascode gate during start-up.
 - A start-up made of an always-on weak PMOS drew 690 nA. Fix: an armed
   start-up whose MIM-held node releases once a tenth-size copy of the core
   runs. The start-up branch then carries 0.7% of the core current.
@@ -40,6 +45,13 @@ First op-amp
 - At ss, 1.62 V, -20 C the outputs sat at vdd, because pfet_01v8 diodes
   needed 1.24 to 1.33 V of Vsg. Fix: pfet_01v8_lvt for the sources and CMFB
   loads.
+- Both outputs could latch at vdd, a second stable state found by held-phase
+  .op runs and by a transient started from a high point at ss. Cause: with
+  the sensed common mode near vdd the CMFB pair's common source rose above
+  the drain of its PMOS diode, the pair cut off and the loop lost its gain.
+  Fix: the sensed common mode is divided to two thirds and compared with
+  vdd/3 from a resistor divider, which also replaced a reference that ran on
+  tens of pA and settled slowly.
 - The folding nodes sat at 0.19 V at ss, cold, with the sinks near triode.
   Fix: a three-device cascode-gate stack, which puts them at 0.28 to 0.43 V.
 
@@ -67,8 +79,12 @@ Switched-resistor integrator and held-phase benches
   summer, loads x1 like a kilohm resistor. Fix: these benches hold the second
   integrator in reset, where it loads x1 as it does in operation.
 - The held-phase .op failed gmin and source stepping and fell back to a
-  transient op that settled with both outputs at vdd. Fix: .nodeset hints for
-  the virtual grounds and outputs.
+  transient op that settled with both outputs at vdd. With Cint open the
+  first op-amp has no differential DC feedback in a held phase. Fix: a
+  bench-only servo that closes that loop below 1 uHz, .nodeset hints, and
+  ``rshunt=1e12``. At some ss points the .op still lands on a solution with
+  the virtual grounds near 1.65 V and the outputs at vdd. The rail check
+  catches it, and those points stand in signoff/pending.
 
 Phase generator and control
 ---------------------------
@@ -99,6 +115,23 @@ Second op-amp, integrator and comparator
 Benches and simulation time
 ---------------------------
 
+- The comparator still flips back after a correct decision in a few of the
+  300 decisions of a modulator run, when the trapezoidal rule takes 7 ns
+  steps over the latch and rings. The density holds, but x1 and x2 run out
+  for a few periods, so the peak rows miss. Gear integration removes the
+  ringing but took more than 17 minutes a run, against 11 with the
+  trapezoidal rule, so the bench keeps the trapezoidal rule and KLU.
+- The modulator bench takes about 11 minutes a run on one core at tt, against
+  a budget of 8. Looser tolerances brought it to 7.5 minutes but let the
+  comparator decide 100 mV inputs wrongly at ff.
+- The plan's trim search (a binary search over the DC offset bench, 25
+  periods of settling and 8 of measurement a step) came to about 18
+  transients a sample, far over 2.5 minutes. The bench now measures the
+  offset at codes 0 and +16 in one run, predicts the zero, measures the two
+  codes around it in a second run and keeps the better one, then confirms it
+  at the four supply and temperature ends. It waits 10 periods and measures
+  over 6, and it takes about 2.6 minutes a sample.
+
 - ngspice limits its step to the print step of ``tran`` when no maximum is
   given, so a 20 ns print step forced 570 points a period. Fix: a 500 ns
   print step, which lets the truncation error set the step.
@@ -112,3 +145,8 @@ Benches and simulation time
   not cure it. Fix: a weaker tail and 30 fF and 20 fF on the integrating and
   latch nodes, which stretch the decision to 17 ns at tt and 36 ns at ss and
   make it follow the input at every corner.
+- One trim sample chose code -6 and still read 1.7 mV. Cause: a bench slip.
+  An edit that changed the drift windows from 8 to 6 periods also changed
+  the division by 8 that split the code into bits, so codes such as -6 and -7
+  drove bit 2 to -1.8 V. Fix: the bits are taken by comparison, with no
+  division.
