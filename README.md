@@ -20,7 +20,40 @@ Its first integrator is a time-interleaved switched-resistor integrator. The inp
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one local run of `signoff run signoff/keisrmod.toml` on the sources of commit c1620b5 (2026-12-19, 16.5 minutes on 8 cores). Every figure is from the schematic netlists, with estimated wire loads. The worst point of each row is given. Rows marked unmet stand in `signoff/pending` with their reason.
+
+| Row | Limit | Value | Worst point | Netlist | State |
+|---|---|---|---|---|---|
+| ones_density_tt | 0.610 to 0.640 | 0.6251 | tt, +0.3 V | schematic | met |
+| ones_density_ss | 0.610 to 0.640 | 0.6210 | ss, +0.3 V | schematic | met |
+| ones_density_ff | 0.610 to 0.640 | 0.6251 | ff, +0.3 V | schematic | met |
+| ones_density_negative | 0.235 to 0.265 | 0.2501 | tt, −0.6 V | schematic | met |
+| power | ≤ 45 µW | 23.7 µW | tt, +0.3 V | schematic | met |
+| opamp1_phase_margin | ≥ 55° | 87.5° at five points, none at ss 85 C | ff, 85 C | schematic (row asks for extracted) | unmet |
+| opamp1_cmfb_phase_margin | ≥ 45° | 69.2° at five points, none at ss 85 C | ff, 85 C | schematic | unmet |
+| opamp2_phase_margin | ≥ 45° | 73.5° | ff, 85 C | schematic | met |
+| opamp2_cmfb_phase_margin | ≥ 45° | 72.4° | ff, 85 C | schematic | met |
+| bias_startup | ≥ 0.3 µA | 0.405 µA | ss, −20 C | schematic | met |
+| bias_startup_match | 0.98 to 1.02 | 0.998 | ff, 85 C | schematic | met |
+| opamp1_dc_gain | ≥ 70 dB | 105.2 dB, 20 samples | ss, 1.62 V | schematic | met |
+| input_noise | ≤ 30 µVrms | 7.8 to 9.7 µVrms at five points, none at ss 85 C | ff, −20 C | schematic (.noise estimate) | unmet |
+| offset_after_trim | ≤ 1.0 mV | 0.471 mV, 20 samples | tt, sample 7 | schematic | met |
+| offset_after_trim_stretch | ≤ 0.5 mV | 0.471 mV | tt, sample 7 | schematic | met (stretch) |
+| x1_peak_tt (project) | 0.168 to 0.312 V | 0.417 V | tt, +0.3 V | schematic | unmet |
+| x2_peak_tt (project) | 0.0525 to 0.0975 V | 0.0822 V | tt, +0.3 V | schematic | met |
+| trim_step_drift (project) | ≤ 2% | 1.69% | tt | schematic | met |
+| trim_dac_phase_margin (project) | ≥ 45° | 81.9° | ff, −20 C | schematic | met |
+| startup_share (project) | ≤ 0.01 | 0.0080 | ff, −20 C | schematic | met |
+| integrator1_loop_rails (project) | ≥ 0.2 V | −0.50 V | ss, 85 C | schematic | unmet |
+| integrator1_noise_rails (project) | ≥ 0.2 V | no figure | ss, 85 C | schematic | unmet |
+| sndr, dynamic_range, loop_stability, model_density_* | | not built | | model | pending |
+| logic_* | | not built | | | pending |
+
+The planted fault (the start-up device's gate on the wrong net) is caught by bias_startup in the same run. The whole of `.ci/run` on a fresh clone took CI_TIME.
+
+## Not built yet
+
+The behavioural model, the tester's trim procedure on the model, the logic bench and flow, the drawn core and the datasheet do not exist yet. Until the model exists, the SNDR, stability and agreement rows cannot be judged. The trim search on transistors predicts the zero from the offsets at codes 0 and +16, measures the two codes around it and keeps the better one, then confirms it at the four supply and temperature ends in the same ngspice session. `signoff/pending` lists each of these, and every unmet row, with its reason.
 
 ## Setting up
 
