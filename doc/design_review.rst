@@ -82,8 +82,10 @@ First review
      - serious
      - The modulator bench prints the peak states over its window.
      - Project rows x1_peak_tt and x2_peak_tt hold them within 30% of the
-       ideal loop's values. The model's comparison waits for the model.
-     - in place
+       ideal loop's values. x2_peak_tt is met. x1_peak_tt is unmet (0.417 V),
+       because x1 runs on after each phase, and stands in signoff/pending.
+       The model's comparison waits for the model.
+     - in place, x1 row unmet
    * - 8
      - A start-up device that never turns off passes.
      - minor
@@ -143,16 +145,18 @@ Second review
      - The DAC is steered by DOUT, the copy of b that the control logic takes
        on the falling edge of CLK. It settles within the dead time before phi2
        starts and holds until the next falling edge.
-     - The modulator bench runs that wiring. The control bench checks that
-       DOUT changes only on the falling edge.
+     - The modulator bench runs that wiring. The control bench, run by hand
+       at tt, ss and ff and not by CI, counted no DOUT error against b on the
+       falling edge.
      - fixed
    * - 2
      - A dead or miswired second integrator passes every density row.
      - serious
      - Project rows on the peak states, as first review item 7.
-     - x1_peak_tt and x2_peak_tt, and the planted fault on integrator 2's
-       reset polarity once it is entered.
-     - fixed
+     - x2_peak_tt (met, 0.082 V against 0.0525 to 0.0975 V) would read near
+       zero with a dead second integrator. The planted fault on the second
+       integrator's reset polarity is not entered yet and is listed.
+     - fixed, fault not built yet
    * - 3
      - The tester's trim procedure on the bitstream is never built or run.
      - serious
@@ -174,6 +178,6 @@ Second review
      - serious
      - Project rows on its phase margin and on the step drift.
      - trim_dac_loop.phase_margin_deg at least 45 degrees at every corner and
-       both temperature ends, trim_dac.step_drift_pct at most 2 at every
-       corner.
+       both temperature ends (worst 81.9 degrees), trim_dac.step_drift_pct at
+       most 2 at every corner (worst 1.69%).
      - fixed

@@ -49,7 +49,7 @@ All figures below come from one local run of `signoff run signoff/keisrmod.toml`
 | sndr, dynamic_range, loop_stability, model_density_* | | not built | | model | pending |
 | logic_* | | not built | | | pending |
 
-The planted fault (the start-up device's gate on the wrong net) is caught by bias_startup in the same run. The whole of `.ci/run` on a fresh clone took CI_TIME.
+The planted fault (the start-up device's gate on the wrong net) is caught by bias_startup in the same run. The whole of `.ci/run` on a fresh clone of commit dab6949 took 1007 s (16.8 minutes) on 8 cores with an empty HOME, and gave the same figures.
 
 ## Not built yet
 
