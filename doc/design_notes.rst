@@ -115,14 +115,16 @@ Second op-amp, integrator and comparator
 Benches and simulation time
 ---------------------------
 
-- The comparator still flips back after a correct decision in a few of the
-  300 decisions of a modulator run, when the trapezoidal rule takes 7 ns
-  steps over the latch and rings. The density holds, but x1 and x2 run out
-  for a few periods, so the peak rows miss. Gear integration removes the
-  ringing but took more than 17 minutes a run, against 11 with the
-  trapezoidal rule, so the bench keeps the trapezoidal rule and KLU.
-- The modulator bench takes about 11 minutes a run on one core at tt, against
-  a budget of 8. Looser tolerances brought it to 7.5 minutes but let the
+- The comparator still flipped back after a correct decision in a few of the
+  300 decisions of a modulator run, when the trapezoidal rule took 7 ns
+  steps over the latch and rang. The density drifted (0.6075 at tt, 0.191 at
+  -0.6 V) and x1 and x2 ran out for a few periods. Gear integration removed
+  the ringing but took more than 17 minutes a run, and xmu=0.4 left DOUT stuck
+  at ff. Fix: a bench-only PWL source with corners 1 to 128 ns after each
+  clock edge, which makes ngspice shorten its steps there. Every density row
+  then met, and x2's peak came within its band.
+- The modulator bench takes about 11 minutes a run alone at tt, and about 14
+  with four runs sharing the machine, against a budget of 8. Looser tolerances brought it to 7.5 minutes but let the
   comparator decide 100 mV inputs wrongly at ff.
 - The plan's trim search (a binary search over the DC offset bench, 25
   periods of settling and 8 of measurement a step) came to about 18
