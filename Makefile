@@ -4,6 +4,9 @@ LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 
 CTRL := build/ctrl
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN := opamp1 trim_dac sr_integrator
 
 # Power-gating and probe cells need supplies or pins that the macro lacks.
 DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_*
@@ -21,10 +24,10 @@ SYNTH := read_liberty -lib $(LIBERTY); \
   hierarchy -top keisrmod_ctrl -purge_lib; \
   write_json $(CTRL)/keisrmod_ctrl.json
 
-.PHONY: all clean test
+.PHONY: all clean test layout crossings
 .DELETE_ON_ERROR:
 
-all: $(CTRL)/keisrmod_ctrl.spice
+all: $(CTRL)/keisrmod_ctrl.spice layout
 
 # SYNTHESIS
 # abc writes its scratch files under TMPDIR.
@@ -37,9 +40,39 @@ $(CTRL)/keisrmod_ctrl.spice: $(CTRL)/keisrmod_ctrl.json scripts/cells_netlist.py
 	python3 scripts/cells_netlist.py --json $< --kit $(KIT_SPICE) --top keisrmod_ctrl \
 	  --ports "clk en b rst dout" --output $@
 
+# LAYOUT
+# Devices come from the kit's Magic generators, one folder a block; the
+# klayout.db scripts place and wire them.
+layout: build/gds/sr_integrator.gds
+
+build/devices/%/done: layout/%.devices layout/devices.tcl
+	rm -rf build/devices/$*
+	mkdir -p build/devices/$*
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl $< build/devices/$* \
+	  > build/devices/$*.log 2>&1 </dev/null
+	touch $@
+
+build/gds/sr_integrator.gds: layout/sr_integrator.py layout/opamp1.py layout/trim_dac.py layout/geometry.py \
+  $(foreach block,$(DRAWN),build/devices/$(block)/done)
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/sr_integrator.py --devices build/devices --output $@
+
 # TESTS
-test: all
-	python3 -m pytest -q tests
+# pytest lives in a venv of the project's own, pinned in requirements.txt
+VENV := build/venv
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: all $(VENV)/done
+	$(VENV)/bin/python -m pytest -q tests
+
+# ONE-OFF RUNS
+# Crossed corners of every block, outside CI; the record is committed
+crossings: all
+	bash crossings/run.sh
 
 clean:
-	rm -rf $(CTRL)
+	rm -rf $(CTRL) build/devices build/gds

@@ -120,47 +120,15 @@ let tv = {$cm_plot}.tv
 let cm = (tv*ti-1)/(tv+ti+2)
 let dm = {$dm_plot}.dm
 
-* CROSSOVER
-* The loop gain rises through 0 dB at a few hertz, because C2 alone closes it, so the last falling crossing is taken.
-let f = real(frequency)
-let n = length(f)
-foreach loop dm cm
-  let t_db = db($loop)
-  let t_ph = 180/pi*ph($loop)
-  let kc = 0
-  let k = 1
-  while k < n
-    if t_db[k-1] >= 0
-      if t_db[k] < 0
-        let kc = k
-      end
-    end
-    let k = k + 1
-  end
-  let ugf_$loop = 0
-  let pm_$loop = 0
-  if kc > 0
-    let a = t_db[kc-1]/(t_db[kc-1]-t_db[kc])
-    let ugf_$loop = f[kc-1]*(f[kc]/f[kc-1])^a
-    let pm_$loop = 180 - abs(t_ph[kc-1] + a*(t_ph[kc]-t_ph[kc-1]))
-  end
-end
-
-* FIGURES
+* LOOP FILES
+* Written only when the open-reset point is off the rails and agrees with the
+* reset one, so a bad point prints no margin
 let rails_ok = {$op_plot}.rails_ok
 let point_held = {$op_plot}.point_held
 if rails_ok > 0
   if point_held > 0
-    if ugf_dm > 0
-      let phase_margin_deg = pm_dm
-      let unity_gain_hz = ugf_dm
-      print phase_margin_deg unity_gain_hz
-    end
-    if ugf_cm > 0
-      let cmfb_phase_margin_deg = pm_cm
-      let cmfb_unity_gain_hz = ugf_cm
-      print cmfb_phase_margin_deg cmfb_unity_gain_hz
-    end
+    wrdata dm.dat dm
+    wrdata cm.dat cm
   end
 end
 .endc

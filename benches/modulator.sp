@@ -49,7 +49,7 @@ xdut vdd 0 vrefp vrefn inp inn clk en trim5 trim4 trim3 trim2 trim1 trim0 dout k
 xload clk dout 0 0 vdd vdd qout sky130_fd_sc_hd__dfxtp_1
 cwout dout 0 20f
 
-.save v(dout) v(qout) v(vdd) v(vddsrc) v(vrefpsrc) v(vrefp) i(vsup) i(vrp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.save v(dout) v(qout) v(vdd) v(vddsrc) v(vrefpsrc) v(vrefp) i(vsup) i(vrp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.vgp) v(xdut.xint1.vgn)
 .options klu
 .tran 500n {tstop + 100n}
 
@@ -62,6 +62,8 @@ cwout dout 0 20f
 .meas tran power_uw param='supply_w*1e6'
 .meas tran x1_peak_v max par('abs(v(xdut.x1p) - v(xdut.x1n))') from={tstart} to={tstop}
 .meas tran x2_peak_v max par('abs(v(xdut.x2p) - v(xdut.x2n))') from={tstart} to={tstop}
+.meas tran vg_peak_v max par('abs(v(xdut.xint1.vgp) - v(xdut.xint1.vgn))') from={tstart} to={tstop}
+.meas tran vg_peak_mv param='vg_peak_v*1000'
 
 .control
 set num_threads=1

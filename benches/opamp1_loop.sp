@@ -8,6 +8,17 @@ vprn outn odn dc 0 ac 0
 iprp 0 outp dc 0 ac 0
 iprn 0 outn dc 0 ac 0
 
+* WIRE ESTIMATES OF THE OP-AMP SCHEMATIC
+* The drawn op-amp carries its own wiring once extracted; its schematic,
+* simulated here, gets these instead
+cwtrimp trimp 0 10f
+cwtrimn trimn 0 10f
+cwo1p xdut.o1p 0 5f
+cwo1n xdut.o1n 0 5f
+cwtail xdut.tail 0 5f
+cwncm xdut.ncm 0 5f
+cwcmd xdut.cmd 0 5f
+
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 xbias vdd ibop1 ibop2 ibtrim vdd 0 bias
@@ -71,6 +82,7 @@ alter @vprn[acmag] = 1
 alter @vprn[acphase] = 180
 ac dec 40 0.01 100meg
 let vfwd = (v(outp) - v(outn))/2
+set vplot = $curplot
 alter @vprp[acmag] = 0
 alter @vprn[acmag] = 0
 alter @iprp[acmag] = 1
@@ -78,27 +90,11 @@ alter @iprn[acmag] = 1
 alter @iprn[acphase] = 180
 ac dec 40 0.01 100meg
 let iamp = (i(vprp) - i(vprn))/2
-let tv = (1 - ac1.vfwd)/ac1.vfwd
+let tv = (1 - {$vplot}.vfwd)/{$vplot}.vfwd
 let ti = iamp/(1 - iamp)
 let loop = (tv*ti - 1)/(tv + ti + 2)
-let gdb = db(loop)
-let gph = 180/pi*cph(loop)
-let f = real(frequency)
-let n = length(gdb)
-let k = 0
-let hit = -1
-while k lt n - 1
-  if gdb[k] ge 0 and gdb[k+1] lt 0
-    let hit = k
-  end
-  let k = k + 1
-end
-if hit ge 0 and op1.railcount = 0
-  let x = gdb[hit]/(gdb[hit] - gdb[hit+1])
-  let unity_gain_hz = exp(ln(f[hit]) + x*(ln(f[hit+1]) - ln(f[hit])))
-  let pm = 180 + gph[hit] + x*(gph[hit+1] - gph[hit])
-  let phase_margin_deg = pm - 360*floor((pm + 180)/360)
-  print phase_margin_deg unity_gain_hz
+if op1.railcount = 0
+  wrdata dm.dat loop
 end
 
 * COMMON-MODE LOOP
@@ -109,6 +105,7 @@ alter @vprn[acmag] = 1
 alter @vprn[acphase] = 0
 ac dec 40 0.01 100meg
 let vfwd = (v(outp) + v(outn))/2
+set vplot = $curplot
 alter @vprp[acmag] = 0
 alter @vprn[acmag] = 0
 alter @iprp[acmag] = 1
@@ -116,27 +113,11 @@ alter @iprn[acmag] = 1
 alter @iprn[acphase] = 0
 ac dec 40 0.01 100meg
 let iamp = (i(vprp) + i(vprn))/2
-let tv = (1 - ac3.vfwd)/ac3.vfwd
+let tv = (1 - {$vplot}.vfwd)/{$vplot}.vfwd
 let ti = iamp/(1 - iamp)
 let loop = (tv*ti - 1)/(tv + ti + 2)
-let gdb = db(loop)
-let gph = 180/pi*cph(loop)
-let f = real(frequency)
-let n = length(gdb)
-let k = 0
-let hit = -1
-while k lt n - 1
-  if gdb[k] ge 0 and gdb[k+1] lt 0
-    let hit = k
-  end
-  let k = k + 1
-end
-if hit ge 0 and op1.railcount = 0
-  let x = gdb[hit]/(gdb[hit] - gdb[hit+1])
-  let cmfb_unity_gain_hz = exp(ln(f[hit]) + x*(ln(f[hit+1]) - ln(f[hit])))
-  let pm = 180 + gph[hit] + x*(gph[hit+1] - gph[hit])
-  let cmfb_phase_margin_deg = pm - 360*floor((pm + 180)/360)
-  print cmfb_phase_margin_deg cmfb_unity_gain_hz
+if op1.railcount = 0
+  wrdata cm.dat loop
 end
 .endc
 .end

@@ -13,6 +13,17 @@ xd2 ibop2 ibop2 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58
 xdt ibtrim ibtrim 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdut vgp vgn outp outn outp outn trimp trimn ibop1 vdd 0 opamp1
 
+* WIRE ESTIMATES OF THE OP-AMP SCHEMATIC
+* The drawn op-amp carries its own wiring once extracted; its schematic,
+* simulated here, gets these instead
+cwtrimp trimp 0 10f
+cwtrimn trimn 0 10f
+cwo1p xdut.o1p 0 5f
+cwo1n xdut.o1n 0 5f
+cwtail xdut.tail 0 5f
+cwncm xdut.ncm 0 5f
+cwcmd xdut.cmd 0 5f
+
 * INTEGRATING CAPACITORS
 xcip1 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
 xcip2 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1

@@ -7,6 +7,23 @@ trim DAC step at the input and its drift over supply and temperature
 xbias en ibop1 ibop2 ibtrim vdd 0 bias
 xop vgp vgn x1p x1n x1p x1n trimp trimn ibop1 vdd 0 opamp1
 xtrim t5 t4 t3 t2 t1 t0 vrefp vrefn trimp trimn vti vti ibtrim vdd 0 trim_dac
+
+* WIRE ESTIMATES OF THE OP-AMP SCHEMATIC
+* The drawn op-amp carries its own wiring once extracted; its schematic,
+* simulated here, gets these instead
+cwtrimp trimp 0 10f
+cwtrimn trimn 0 10f
+cwo1p xop.o1p 0 5f
+cwo1n xop.o1n 0 5f
+cwtail xop.tail 0 5f
+cwncm xop.ncm 0 5f
+cwcmd xop.cmd 0 5f
+
+* WIRE ESTIMATES OF THE TRIM DAC SCHEMATIC
+cwpgate xtrim.pgate 0 20f
+cwpcas xtrim.pcas 0 10f
+cwfbout vti 0 5f
+cwgate xtrim.gate 0 3f
 xload2 ibop2 ibop2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * GAIN OF 11

@@ -6,6 +6,23 @@ trim DAC V-to-I amplifier loop gain
 xbias en ibop1 ibop2 ibtrim vdd 0 bias
 xop vgp vgn x1p x1n x1p x1n trimp trimn ibop1 vdd 0 opamp1
 xtrim t5 t4 t3 t2 t1 t0 vrefp vrefn trimp trimn fbin fbout ibtrim vdd 0 trim_dac
+
+* WIRE ESTIMATES OF THE OP-AMP SCHEMATIC
+* The drawn op-amp carries its own wiring once extracted; its schematic,
+* simulated here, gets these instead
+cwtrimp trimp 0 10f
+cwtrimn trimn 0 10f
+cwo1p xop.o1p 0 5f
+cwo1n xop.o1n 0 5f
+cwtail xop.tail 0 5f
+cwncm xop.ncm 0 5f
+cwcmd xop.cmd 0 5f
+
+* WIRE ESTIMATES OF THE TRIM DAC SCHEMATIC
+cwpgate xtrim.pgate 0 20f
+cwpcas xtrim.pcas 0 10f
+cwfbout fbout 0 5f
+cwgate xtrim.gate 0 3f
 xload2 ibop2 ibop2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrip cm vgp 0 sky130_fd_pr__res_high_po_0p35 l=1004
 xrin cm vgn 0 sky130_fd_pr__res_high_po_0p35 l=1004
@@ -36,12 +53,8 @@ vprobe fbin fbout dc 0 ac 1
 set num_threads=1
 ac dec 40 10 1g
 let loop = -v(fbout)/v(fbin)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac unity_gain_hz when loop_db=0 fall=1
-meas ac crossing_deg find loop_deg at=unity_gain_hz
-let phase_margin_deg = 180 + crossing_deg
-let dc_loop_db = loop_db[0]
-print dc_loop_db phase_margin_deg
+let dc_loop_db = db(loop[0])
+print dc_loop_db
+wrdata loop.dat loop
 .endc
 .end

@@ -68,13 +68,4 @@ xet1 ce ibop1 et vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.5
 xet2 et ibop1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xcmd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcmo cmo cmo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* WIRE ESTIMATES
-cw1 trimp vss 10f
-cw2 trimn vss 10f
-cw3 o1p vss 5f
-cw4 o1n vss 5f
-cw5 tail vss 5f
-cw6 ncm vss 5f
-cw7 cmd vss 5f
 .ends

@@ -2,13 +2,51 @@
 
 * INPUT RESISTORS
 * 990k so that the 10k source makes the same 1 Meg as the DAC branch
-xrinp inp ip vss sky130_fd_pr__res_high_po_0p35 l=994
-xrinn inn in vss sky130_fd_pr__res_high_po_0p35 l=994
+* Ten series units a side, as drawn in the interleaved array
+xrinp0 inp rinp1 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinp1 rinp1 rinp2 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinp2 rinp2 rinp3 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinp3 rinp3 rinp4 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinp4 rinp4 rinp5 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinp5 rinp5 rinp6 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinp6 rinp6 rinp7 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinp7 rinp7 rinp8 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinp8 rinp8 rinp9 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinp9 rinp9 ip vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinn0 inn rinn1 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinn1 rinn1 rinn2 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinn2 rinn2 rinn3 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinn3 rinn3 rinn4 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinn4 rinn4 rinn5 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinn5 rinn5 rinn6 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinn6 rinn6 rinn7 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinn7 rinn7 rinn8 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinn8 rinn8 rinn9 vss sky130_fd_pr__res_high_po_0p35 l=99.4
+xrinn9 rinn9 in vss sky130_fd_pr__res_high_po_0p35 l=99.4
 
 * DAC RESISTORS
 * Never switched at the reference end, so VREFP sees a constant load
-xrdacp vrefp da vss sky130_fd_pr__res_high_po_0p35 l=1004  $ 1 Meg, c1 = T/(2 Rdac Cint)
-xrdacn vrefn db vss sky130_fd_pr__res_high_po_0p35 l=1004
+* 1 Meg, c1 = T/(2 Rdac Cint), ten series units a side as drawn
+xrdacp0 vrefp rdacp1 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacp1 rdacp1 rdacp2 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacp2 rdacp2 rdacp3 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacp3 rdacp3 rdacp4 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacp4 rdacp4 rdacp5 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacp5 rdacp5 rdacp6 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacp6 rdacp6 rdacp7 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacp7 rdacp7 rdacp8 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacp8 rdacp8 rdacp9 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacp9 rdacp9 da vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacn0 vrefn rdacn1 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacn1 rdacn1 rdacn2 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacn2 rdacn2 rdacn3 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacn3 rdacn3 rdacn4 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacn4 rdacn4 rdacn5 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacn5 rdacn5 rdacn6 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacn6 rdacn6 rdacn7 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacn7 rdacn7 rdacn8 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacn8 rdacn8 rdacn9 vss sky130_fd_pr__res_high_po_0p35 l=100.4
+xrdacn9 rdacn9 db vss sky130_fd_pr__res_high_po_0p35 l=100.4
 
 * PHI1 INPUT SWITCHES
 * Half-micron gates, because off-state leakage from minimum-length switches at
@@ -58,7 +96,8 @@ xcib6 vgn x1p sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
 xcib7 vgn x1p sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
 
 * RESET
-xinvr rst vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
+xmrbn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset inverter
+xmrbp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrsan vgp rst x1n vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrsap vgp rstb x1n vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrsbn vgn rst x1p vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -67,15 +106,5 @@ xmrsbp vgn rstb x1p vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * OP-AMP AND TRIM
 xop vgp vgn x1p x1n odp odn trimp trimn ibop1 vdd vss opamp1
 xtrim trim5 trim4 trim3 trim2 trim1 trim0 vrefp vrefn trimp trimn vti vti ibtrim vdd vss trim_dac
-
-* WIRE ESTIMATES
-cwvgp vgp vss 100f  $ switch drains and the run to the op-amp
-cwvgn vgn vss 100f
-cwip ip vss 20f
-cwin in vss 20f
-cwda da vss 20f
-cwdb db vss 20f
-cwx1p x1p vss 50f
-cwx1n x1n vss 50f
 
 .ends sr_integrator

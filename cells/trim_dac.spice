@@ -96,47 +96,25 @@ xmc3 c3 pcas d3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 xmc4 c4 pcas d4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * STEERING
-* A bit that is off dumps its current to ground, so code 0 puts nothing on
-* either folding node. TRIM5 picks the side.
-xsgn trim5 vss vss vdd vdd sgnb sky130_fd_sc_hd__inv_1
-xbn0 trim0 vss vss vdd vdd bn0 sky130_fd_sc_hd__inv_1
-xbn1 trim1 vss vss vdd vdd bn1 sky130_fd_sc_hd__inv_1
-xbn2 trim2 vss vss vdd vdd bn2 sky130_fd_sc_hd__inv_1
-xbn3 trim3 vss vss vdd vdd bn3 sky130_fd_sc_hd__inv_1
-xbn4 trim4 vss vss vdd vdd bn4 sky130_fd_sc_hd__inv_1
-xgp0 bn0 trim5 vss vss vdd vdd onp0 sky130_fd_sc_hd__nor2_1
-xgp1 bn1 trim5 vss vss vdd vdd onp1 sky130_fd_sc_hd__nor2_1
-xgp2 bn2 trim5 vss vss vdd vdd onp2 sky130_fd_sc_hd__nor2_1
-xgp3 bn3 trim5 vss vss vdd vdd onp3 sky130_fd_sc_hd__nor2_1
-xgp4 bn4 trim5 vss vss vdd vdd onp4 sky130_fd_sc_hd__nor2_1
-xgn0 bn0 sgnb vss vss vdd vdd onn0 sky130_fd_sc_hd__nor2_1
-xgn1 bn1 sgnb vss vss vdd vdd onn1 sky130_fd_sc_hd__nor2_1
-xgn2 bn2 sgnb vss vss vdd vdd onn2 sky130_fd_sc_hd__nor2_1
-xgn3 bn3 sgnb vss vss vdd vdd onn3 sky130_fd_sc_hd__nor2_1
-xgn4 bn4 sgnb vss vss vdd vdd onn4 sky130_fd_sc_hd__nor2_1
+* Each selected bit joins one shared node, and a single pair of switches sends
+* it to the side that TRIM5 picks, so the logic is one inverter and the folding
+* nodes still see only nfets. A bit that is off is dumped by a pfet on its own
+* TRIM line, so code 0 puts nothing on either folding node.
+xmsgp sgnb trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsgn sgnb trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-xsp0 c0 onp0 outp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ folding nodes sit near 0.3 V, so an nfet passes
-xsn0 c0 onn0 outn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsd0 c0 bn0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsp1 c1 onp1 outp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsn1 c1 onn1 outn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsd1 c1 bn1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsp2 c2 onp2 outp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsn2 c2 onn2 outn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsd2 c2 bn2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsp3 c3 onp3 outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn3 c3 onn3 outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsd3 c3 bn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp4 c4 onp4 outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn4 c4 onn4 outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsd4 c4 bn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb0 c0 trim0 sel vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsd0 c0 trim0 vss vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsb1 c1 trim1 sel vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsd1 c1 trim1 vss vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsb2 c2 trim2 sel vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsd2 c2 trim2 vss vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsb3 c3 trim3 sel vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd3 c3 trim3 vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb4 c4 trim4 sel vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd4 c4 trim4 vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE ESTIMATES
-cw1 pgate vss 20f  $ gate line across the unit array
-cw2 pcas vss 10f
-cw3 outp vss 10f
-cw4 outn vss 10f
-cw5 fbout vss 5f
-cw6 gate vss 3f
+xsp sel sgnb outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ folding nodes sit near 0.3 V, so an nfet passes
+xsn sel trim5 outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends trim_dac
