@@ -49,9 +49,14 @@ run_one() {
 }
 
 # RUNS, TWO AT A TIME
+# Names given as arguments (integrator1_loop_X1) rerun those runs alone, and
+# --record runs nothing. The record is always written from every run folder.
 running=0
 for entry in "${runs[@]}"; do
   read -r bench crossing <<< "$entry"
+  if (( $# > 0 )) && [[ " $* " != *" ${bench}_${crossing} "* ]]; then
+    continue
+  fi
   rm -f "$out/${bench}_${crossing}.status"
   if (( running >= slots )); then
     wait -n || true
@@ -70,7 +75,7 @@ failed=0
   echo
   echo "Date: $(date -u '+%Y-%m-%d %H:%M UTC'). Commit: $(git rev-parse --short HEAD)."
   echo
-  changed=$(git status --porcelain -- cells benches scripts | awk '{ print $2 }' | paste -sd ' ' - || true)
+  changed=$(git status --porcelain --untracked-files=no -- cells benches scripts | awk '{ print $2 }' | paste -sd ' ' - || true)
   if [[ -n "$changed" ]]; then
     echo "The runs used the work tree, which differed from the commit in: $changed."
     echo
@@ -100,6 +105,10 @@ failed=0
       failed=$(( failed + 1 ))
       error=$(grep -m1 -iE 'error|fail|abort|rejected' "$log" 2>/dev/null || true)
       [[ -z "$error" ]] && error=$(grep -m1 -v '^[[:space:]]*$' "$log" 2>/dev/null || echo "no log")
+
+      # A post that finds no loop data hides the deck's own reason
+      reason=$( (grep -hiE 'rejected|error:' "$out/$name"/spec/*/*/run.log 2>/dev/null || true) | head -1)
+      [[ -n "$reason" ]] && error="$reason ($error)"
       error=${error//|/\\|}
       figures="failed (exit $status): ${error:0:300}"
     elif [[ -n "$missing" ]]; then

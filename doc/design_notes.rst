@@ -81,10 +81,39 @@ Switched-resistor integrator and held-phase benches
 - The held-phase .op failed gmin and source stepping and fell back to a
   transient op that settled with both outputs at vdd. With Cint open the
   first op-amp has no differential DC feedback in a held phase. Fix: a
-  bench-only servo that closes that loop below 1 uHz, .nodeset hints, and
-  ``rshunt=1e12``. At some ss points the .op still lands on a solution with
-  the virtual grounds near 1.65 V and the outputs at vdd. The rail check
-  catches it, and those points stand in signoff/pending.
+  bench-only servo that closes that loop, .nodeset hints, and
+  ``rshunt=1e12``.
+- At ss, 85 C that servo, with a DC gain of 1e6 and no bound, let the .op
+  settle with the servo node at 2.6e5 V and x1 held above the supply
+  through junctions. Fix: the correction is bounded to 40 mV by a tanh, and
+  the rail check reads the virtual grounds, the inputs and the servo as well
+  as x1.
+- With the bound in place the .op at ss, 85 C found no DC solution at all and
+  fell back to a transient op that ended with x1 and both virtual grounds
+  near vdd. That end point is no DC point, because at DC the virtual grounds
+  are held within millivolts of common mode by the 1 MOhm resistors. Taking
+  out the phase generator, or the summer, comparator and second integrator,
+  let it converge, and so did other gmin values, so Newton's start was the
+  cause and not a second state of the circuit. Fix: the .op is retried with
+  junction gmin values of 1e-12, 1e-10, 1e-9 and 1e-11 S until the virtual
+  grounds sit within 50 mV of common mode, and the AC and noise runs keep the
+  gmin that worked. A point that none of them solves prints no margin and no
+  noise.
+- With the reset closed, the .op at ss, 85 C converged with x1 and both
+  virtual grounds at 1.619 V on a 1.62 V supply. Cause: with the inputs near
+  vdd the input pair's tail leaves saturation, the folding sinks pull the
+  first stage low, the output stage drives high, and the closed reset holds
+  the inputs there. This is a DC state of the op-amp in unity feedback. The
+  modulator at ss, 85 C and 1.62 V started from EN low and reached the
+  right density (crossed-corner record), so the start-up does not enter it.
+- Once the margin script took the worst of every falling 0 dB crossing, the
+  1 uS servo showed up as a crossing at 0.02 Hz with 89 degrees. Fix: the
+  servo's transconductance is 1 nS, which moves its crossing near 20 uHz,
+  below the sweep.
+- ``wrdata dm_phi$phase.dat`` failed with "phase.dat: no such variable",
+  because ngspice reads the dot as part of the name. Fix: ``{$phase}``.
+- A ``save`` list in the noise bench left .noise with no data to write. Fix:
+  the noise bench saves everything.
 
 Phase generator and control
 ---------------------------
@@ -152,3 +181,81 @@ Benches and simulation time
   the division by 8 that split the code into bits, so codes such as -6 and -7
   drove bit 2 to -1.8 V. Fix: the bits are taken by comparison, with no
   division.
+
+Drawn core
+----------
+
+- The kit's standard cells in the trim DAC and the reset inverter needed taps
+  and li routing inside a hand-drawn block. Fix: the trim DAC steers with its
+  own transistors (a switch per bit to one shared node, two sign switches and
+  an inverter, pfet dumps to vss), and the reset inverter is two own
+  transistors. The step and its drift moved by less than 0.0001 mV.
+- Magic extracts a two-segment snaked resistor about 4 um short. Fix: the
+  op-amp's zero resistors are drawn as two 27 um segments for 50 um.
+- Every series unit of res_high_po carries its own end resistance in the
+  model, so Rin and Rdac drawn as ten units simulate 1.1% higher than one
+  device, and R_T 0.46% higher. Both sides of each pair move together, so
+  c1 drops by 1.1% and the ones density does not move.
+- Magic adds a met3 to met4 parasitic across the area of every MIM capacitor,
+  about 0.087 fF/um2, on top of the device, although capm shields the two.
+  The extracted Cint is therefore 1.07 pF (4.4%) above its drawn value, and
+  each Miller capacitor 0.19 pF above. It is left as extracted, which lowers
+  the extracted c1 by 4.4%.
+- The first full DRC of the top level failed on off-grid vertices (x.1b)
+  inside the trim DAC. Fix: its placement pitches and pin points are snapped
+  to the 5 nm grid.
+- The schematic's multiplied devices (m=8 tail, m=3 sinks) share one mismatch
+  draw, while each drawn unit in the extracted netlist draws its own, so
+  mismatch figures from the schematic and the extracted core differ by
+  sample.
+
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with low supply and fast ones with
+high supply. Each block's benches were run once more, outside CI, at the
+crossings that the specification's ranges allow, by ``make crossings``
+(crossings/run.sh on crossings/keisrmod.toml). Its record is
+crossings/record.md, made from the work tree of commit dc3205c with the
+first integrator extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - Result
+   * - X1
+     - ss, 1.98 V, -20 C, high
+     - all blocks pass but integrator1_loop, which prints no margin
+   * - X2
+     - ss, 1.62 V, 85 C, high
+     - all blocks pass; modulator 0.62128 at +0.3 V, 19.77 uW, x1 peak
+       0.325 V
+   * - X3
+     - ff, 1.62 V, 85 C, low
+     - all blocks pass; trim DAC loop gain only 14 dB
+   * - X4
+     - ff, 1.98 V, 85 C, high
+     - all blocks pass
+   * - X5
+     - ss, 1.62 V, -20 C, low
+     - all blocks pass but integrator1_loop, which prints no margin
+
+- At X1 and X5 every held-phase .op, at all four gmin values, failed Newton
+  and fell back to a transient op whose virtual grounds sat 445 mV (X1) and
+  140 mV (X5) off common mode, and the bench rejected them. A temperature
+  sweep from 27 C down to -20 C on the same decks reached a smooth DC point
+  in both phases (x1 at 0.99 V and 0.894 V, virtual grounds at 0.59999 V),
+  and with every node preset from that sweep the loop gave 85.7 and 75.7
+  degrees at X1 and 83.0 and 74.5 degrees in phi1 at X5. So the circuit is
+  sound there and the bench's .op is not. A 1 GOhm bench resistor across each
+  Cint, tried to condition the .op, broke convergence at the locked ss corner
+  and put a false common-mode crossing at 3 kHz, so it was dropped. The two
+  crossings stand in signoff/pending.
+- At X3 the trim DAC's V-to-I loop has only 14 dB of gain, because its input
+  device sits at the edge of saturation (Vds 0.115 V against Vdsat 0.098 V)
+  at 1.62 V with low resistors. The step drift is still 1.57%.
+- The modulator at X2 started from EN low and reached the right density, so
+  the reset-closed DC state with x1 at vdd (first integrator notes above) is
+  not entered at start-up there.

@@ -181,3 +181,73 @@ Second review
        both temperature ends (worst 81.9 degrees), trim_dac.step_drift_pct at
        most 2 at every corner (worst 1.69%).
      - fixed
+
+Review of the first cut on transistors
+--------------------------------------
+
+Held after the whole circuit first ran on transistors, from the modulator at
+tt with its states written out, integrator1_loop at ss, 85 C, and the
+README's commands tried on a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - The held-phase .op at ss, 85 C settled with the servo node at 2.6e5 V,
+       the inputs at +-1.3e5 V and x1p at 2.12 V on a 1.62 V supply, because
+       the bench's servo had a DC gain of 1e6 and no bound.
+     - serious
+     - The servo's correction is bounded to 40 mV by a tanh. The rail check
+       reads x1, both virtual grounds and both inputs, and rejects a point
+       whose servo sits at its bound. The bounded .op then found no DC
+       solution at ss, 85 C and fell back to a transient op, so the .op is
+       retried over four junction gmin values until the virtual grounds sit
+       within 50 mV of common mode, which only a DC point does.
+     - integrator1_loop, integrator1_noise and core_loop give margins, noise
+       and rail margins at every corner and temperature end, on the
+       extracted core.
+     - fixed
+   * - 2
+     - x1_peak_tt cannot tell a healthy loop from a faulty one. The virtual
+       ground steps by -38 and +31 mV at the phase edges and Cint carries the
+       step to x1, and a DC input holds the loop in a limit cycle whose peaks
+       jump with millivolts at the quantiser.
+     - serious
+     - The row stays printed as unmet with this analysis as its reason. The
+       modulator prints the peak differential virtual-ground excursion
+       (vg_peak_mv).
+     - The modulator bench. A dead second integrator is still caught by
+       x2_peak_tt's lower bound.
+     - unmet, analysed
+   * - 3
+     - The modulator took about 2.2 s a period at tt, 12 minutes a run, and
+       the extracted core slows it further.
+     - serious
+     - The whole CI run is the budget, aimed at 30 minutes on 8 cores. Limits
+       stay counts.
+     - CI's time and each bench's time, recorded in the README.
+     - see the README
+   * - 4
+     - The loop benches held the same unity-gain crossing search six times.
+     - minor
+     - scripts/loop_margin.py takes the worst margin over every falling
+       crossing of every loop file, and runs as the post of integrator1_loop,
+       core_loop, integrator2_loop, trim_dac_loop and opamp1_loop.
+     - tests/test_loop_margin.py: known margins and crossings, an inverted
+       loop and a lag past 180 degrees, the worst of two files in both
+       orders, and missing, garbled and never-crossing files that must fail.
+     - fixed
+   * - 5
+     - ``make test`` failed on a fresh clone with "No module named pytest".
+     - minor
+     - ``make test`` builds build/venv from requirements.txt (pinned), and
+       .ci/run calls ``make test``.
+     - CI itself, on a fresh clone with an empty HOME.
+     - fixed
