@@ -24,7 +24,7 @@ SYNTH := read_liberty -lib $(LIBERTY); \
   hierarchy -top keisrmod_ctrl -purge_lib; \
   write_json $(CTRL)/keisrmod_ctrl.json
 
-.PHONY: all clean test layout crossings
+.PHONY: all clean test layout crossings plots
 .DELETE_ON_ERROR:
 
 all: $(CTRL)/keisrmod_ctrl.spice layout
@@ -68,6 +68,11 @@ $(VENV)/done: requirements.txt
 
 test: all $(VENV)/done
 	$(VENV)/bin/python -m pytest -q tests
+
+# PLOTS
+# The committed picture of the drawn core, remade from the layout
+plots: build/gds/sr_integrator.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/gds/sr_integrator.gds doc/sr_integrator_layout.png --width 600
 
 # ONE-OFF RUNS
 # Crossed corners of every block, outside CI; the record is committed

@@ -98,7 +98,9 @@ Switched-resistor integrator and held-phase benches
   junction gmin values of 1e-12, 1e-10, 1e-9 and 1e-11 S until the virtual
   grounds sit within 50 mV of common mode, and the AC and noise runs keep the
   gmin that worked. A point that none of them solves prints no margin and no
-  noise.
+  noise. In the CI run of commit 13a82a0 the run logs of both benches show
+  transient ops only in rejected attempts, and every AC and noise run on a
+  converged DC point.
 - With the reset closed, the .op at ss, 85 C converged with x1 and both
   virtual grounds at 1.619 V on a 1.62 V supply. Cause: with the inputs near
   vdd the input pair's tail leaves saturation, the folding sinks pull the

@@ -27,7 +27,8 @@ First review
        mode and the trim code is 0.
      - integrator1_noise and integrator1_loop print the output operating point
        and rail_margin_v, held by a project row at 0.2 V or more. The noise
-       total is withheld when it fails.
+       total is withheld when it fails. The servo is bounded since the third
+       review below.
      - in place
    * - 2
      - The CMFB loop was measured without the CMFB, because the sensing
@@ -121,8 +122,11 @@ First review
      - The core area is nearer 0.06 mm2.
      - minor
      - The area is quoted as 0.06 mm2.
-     - The analog configuration's area figure, once the core is drawn.
-     - not built yet
+     - sr_integrator.area_um2 in the analog configuration. The drawn core
+       came to 0.227 mm2, nearly four times the estimate, mostly the op-amp's
+       21 mm of common-mode sensing and reference resistors, the Cint dummy
+       ring of full-size units, and the routing bus.
+     - drawn, over the estimate
 
 Second review
 -------------

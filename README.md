@@ -20,71 +20,98 @@ Its first integrator is a time-interleaved switched-resistor integrator. The inp
 
 ## Results
 
-All figures below come from one local run of `signoff run signoff/keisrmod.toml` on the sources of commit c1620b5 (2026-12-19, 16.5 minutes on 8 cores). Every figure is from the schematic netlists, with estimated wire loads. The worst point of each row is given. Rows marked unmet stand in `signoff/pending` with their reason.
+All figures below come from one run of `.ci/run` on a fresh clone of commit 13a82a0 (2026-12-20, 1912 s on 8 cores, empty HOME), which ran `signoff run` on signoff/keisrmod.toml and signoff/sr_integrator.toml. The first integrator (sr_integrator, with opamp1 and the trim DAC inside it) is drawn, and every bench that includes it simulates its extracted netlist (capacitance only). The other blocks, and opamp1 and the trim DAC in their own benches, are schematics with estimated wire loads. The worst point of each row is given. Rows marked unmet stand in `signoff/pending` with their reason.
 
 | Row | Limit | Value | Worst point | Netlist | State |
 |---|---|---|---|---|---|
-| ones_density_tt | 0.610 to 0.640 | 0.6251 | tt, +0.3 V | schematic | met |
-| ones_density_ss | 0.610 to 0.640 | 0.6210 | ss, +0.3 V | schematic | met |
-| ones_density_ff | 0.610 to 0.640 | 0.6251 | ff, +0.3 V | schematic | met |
-| ones_density_negative | 0.235 to 0.265 | 0.2501 | tt, −0.6 V | schematic | met |
-| power | ≤ 45 µW | 23.7 µW | tt, +0.3 V | schematic | met |
-| opamp1_phase_margin | ≥ 55° | 87.5° at five points, none at ss 85 C | ff, 85 C | schematic (row asks for extracted) | unmet |
-| opamp1_cmfb_phase_margin | ≥ 45° | 69.2° at five points, none at ss 85 C | ff, 85 C | schematic | unmet |
+| ones_density_tt | 0.610 to 0.640 | 0.6114 | tt, +0.3 V | extracted core | met |
+| ones_density_ss | 0.610 to 0.640 | 0.6210 | ss, +0.3 V | extracted core | met |
+| ones_density_ff | 0.610 to 0.640 | 0.6251 | ff, +0.3 V | extracted core | met |
+| ones_density_negative | 0.235 to 0.265 | 0.2501 | tt, −0.6 V | extracted core | met |
+| power | ≤ 45 µW | 23.8 µW | tt, +0.3 V | extracted core | met |
+| opamp1_phase_margin | ≥ 55° | 79.0° | ff, 85 C | extracted core | met |
+| opamp1_cmfb_phase_margin | ≥ 45° | 67.1° | ff, 85 C | extracted core | met |
 | opamp2_phase_margin | ≥ 45° | 73.5° | ff, 85 C | schematic | met |
 | opamp2_cmfb_phase_margin | ≥ 45° | 72.4° | ff, 85 C | schematic | met |
 | bias_startup | ≥ 0.3 µA | 0.405 µA | ss, −20 C | schematic | met |
 | bias_startup_match | 0.98 to 1.02 | 0.998 | ff, 85 C | schematic | met |
-| opamp1_dc_gain | ≥ 70 dB | 105.2 dB, 20 samples | ss, 1.62 V | schematic | met |
-| input_noise | ≤ 30 µVrms | 7.8 to 9.7 µVrms at five points, none at ss 85 C | ff, −20 C | schematic (.noise estimate) | unmet |
-| offset_after_trim | ≤ 1.0 mV | 0.471 mV, 20 samples | tt, sample 7 | schematic | met |
-| offset_after_trim_stretch | ≤ 0.5 mV | 0.471 mV | tt, sample 7 | schematic | met (stretch) |
-| x1_peak_tt (project) | 0.168 to 0.312 V | 0.417 V | tt, +0.3 V | schematic | unmet |
-| x2_peak_tt (project) | 0.0525 to 0.0975 V | 0.0822 V | tt, +0.3 V | schematic | met |
+| opamp1_dc_gain | ≥ 70 dB | 105.2 dB, 20 samples | ss, −20 C | schematic | met |
+| input_noise | ≤ 30 µVrms | 8.86 µVrms | ss, 85 C | extracted core (.noise estimate) | met |
+| offset_after_trim | ≤ 1.0 mV | 0.294 mV, 20 samples | tt, sample 10 | extracted core | met |
+| offset_after_trim_stretch | ≤ 0.5 mV | 0.294 mV | tt, sample 10 | extracted core | met (stretch) |
+| x1_peak_tt (project) | 0.168 to 0.312 V | 0.385 V | tt, +0.3 V | extracted core | unmet |
+| x2_peak_tt (project) | 0.0525 to 0.0975 V | 0.0794 V | tt, +0.3 V | extracted core | met |
 | trim_step_drift (project) | ≤ 2% | 1.69% | tt | schematic | met |
 | trim_dac_phase_margin (project) | ≥ 45° | 81.9° | ff, −20 C | schematic | met |
 | startup_share (project) | ≤ 0.01 | 0.0080 | ff, −20 C | schematic | met |
-| integrator1_loop_rails (project) | ≥ 0.2 V | −0.50 V | ss, 85 C | schematic | unmet |
-| integrator1_noise_rails (project) | ≥ 0.2 V | no figure | ss, 85 C | schematic | unmet |
+| integrator1_loop_rails (project) | ≥ 0.2 V | 0.600 V | ss, −20 C | extracted core | met |
+| integrator1_noise_rails (project) | ≥ 0.2 V | 0.600 V | ss, −20 C | extracted core | met |
+| held_phase_margin (drawn core alone) | ≥ 55° | 73.8° | ff | extracted | met |
+| sr_integrator DRC, LVS, extraction | zero errors, match | 0 errors in KLayout and Magic, 214 devices and 27 ports match | | drawn | met |
 | sndr, dynamic_range, loop_stability, model_density_* | | not built | | model | pending |
 | logic_* | | not built | | | pending |
 
-The planted fault (the start-up device's gate on the wrong net) is caught by bias_startup in the same run. The whole of `.ci/run` on a fresh clone of commit dab6949 took 1007 s (16.8 minutes) on 8 cores with an empty HOME, and gave the same figures.
+The planted faults are caught in the same run: the start-up device's gate on the wrong net fails bias_startup, and a via left out of one Cint unit fails the LVS of sr_integrator. signoff/keisrmod.toml ends SIGNOFF OPEN and signoff/sr_integrator.toml SIGNOFF PASS.
+
+The ones density at tt and +0.3 V moved from 0.6251 on the schematic core to 0.6114 on the extracted one, while ss, ff and −0.6 V stayed within 0.004 of their ideal values. Its cause is being traced and is recorded in doc/design_notes.rst.
+
+CI took 31.9 minutes, against an aim of 30. The longest runs were the modulator (four runs of up to 24.4 minutes each, with the extracted core) and the trim bench (20 samples of up to 5.2 minutes each). The held-phase benches took up to 2.6 minutes a run, and every other bench less than 2.5 minutes.
+
+## The drawn core
+
+sr_integrator measures 406.6 µm by 559.0 µm (0.227 mm², against the plan's 0.06 mm²). The picture below is made by `make plots` from the layout.
+
+![sr_integrator layout](doc/sr_integrator_layout.png)
+
+- Cint is a 4 by 4 checkerboard of its sixteen 3.05 pF units inside a ring of twenty grounded dummies, with the virtual grounds on met5 and the outputs on met2.
+- Rin and Rdac are each an array of ten series units a side, interleaved with the other side (ABBA) between end dummies.
+- opamp1's input pair is two rows of ten fingers (AABBBBAA over BBAAAABB) in a well of its own tied to the tail, with dummy fingers at the ends; the folding and output sinks alternate pairwise.
+- The trim DAC's 31 unit sources and 16 reference diodes sit in a 4 by 12 array, point-symmetric about its centre, inside a ring of dummies.
+- The virtual-ground tracks are equal in length (160 µm) and each runs between two ground tracks, and grounded met3 runs between each switch's phase stub and its virtual-ground stub.
+
+The devices come from the PDK's Magic generators (layout/devices.tcl and one device list a block), and klayout.db scripts place and wire them (layout/opamp1.py, layout/trim_dac.py and layout/sr_integrator.py, which imports the other two). `make layout` writes build/gds/sr_integrator.gds.
+
+## Crossed corners
+
+Every block's benches were also run once outside CI at five crossings of process, supply, temperature and passives, and the modulator at slow, 85 C and 1.62 V (`make crossings`, record in crossings/record.md). Every block worked except the first integrator's held-phase bench at the two slow, cold crossings, whose operating point does not converge there. doc/design_notes.rst gives the table and the cause.
 
 ## Not built yet
 
-The behavioural model, the tester's trim procedure on the model, the logic bench and flow, the drawn core and the datasheet do not exist yet. Until the model exists, the SNDR, stability and agreement rows cannot be judged. The trim search on transistors predicts the zero from the offsets at codes 0 and +16, measures the two codes around it and keeps the better one, then confirms it at the four supply and temperature ends in the same ngspice session. `signoff/pending` lists each of these, and every unmet row, with its reason.
+The behavioural model, the tester's trim procedure on the model, the logic bench and flow, and the datasheet do not exist yet. Until the model exists, the SNDR, stability and agreement rows cannot be judged. The trim search on transistors predicts the zero from the offsets at codes 0 and +16, measures the two codes around it and keeps the better one, then confirms it at the four supply and temperature ends in the same ngspice session. `signoff/pending` lists each of these, and every unmet row, with its reason.
 
 ## Setting up
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys with read_slang, and `signoff`, the project's sign-off tool, which judges every figure against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys with read_slang, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), and `signoff`, the project's sign-off tool, which judges every figure against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the modulator at the typical corner and print its ones density and power:
+Build the control logic and the drawn core, then run the modulator at the typical corner and print its ones density and power (about 24 minutes, with the extracted core):
 
 ```
 make && signoff sim signoff/keisrmod.toml modulator --corner tt --at vin=0.3
 ```
 
-Run the tests:
+Run the tests (the first run makes build/venv with the pinned packages of requirements.txt):
 
 ```
 make test
 ```
 
-CI (`.ci/run`) installs what it uses, builds the control logic from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+CI (`.ci/run`) installs what it uses, builds the control logic and the layout from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make crossings` and `make plots` are one-off runs outside CI.
 
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
+| layout/ | device lists, the Magic device generator script and the klayout.db scripts of the drawn core |
 | rtl/keisrmod_ctrl.sv | enable synchroniser, reset hold and DOUT retiming |
 | scripts/cells_netlist.py | writes the control logic's cell-level SPICE from Yosys's JSON, with the kit's port order |
 | scripts/noise_total.py | input noise from the held-phase .noise runs |
+| scripts/loop_margin.py | phase margin and unity-gain frequency from the loop benches' data |
 | benches/ | ngspice decks, one a bench |
-| signoff/ | the locked limits, the project's configuration and the pending list |
+| signoff/ | the locked limits, the project's two configurations and the pending list |
+| crossings/ | the crossed-corner configuration, its script and its record |
 | tests/ | pytest cases, their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design notes and the design-review table |
+| doc/ | design notes, the design-review table and the layout picture |
 
 ## Ports
 
