@@ -165,6 +165,13 @@ Benches and simulation time
   at the four supply and temperature ends. It waits 10 periods and measures
   over 6, and it takes about 2.6 minutes a sample.
 
+- With the extracted first integrator the modulator takes about 23 minutes a
+  run with four sharing the machine, against 12 to 15 on the schematic, and
+  CI took 31.9 minutes. Settling for 32 periods instead of 64 saved 3
+  minutes at tt but moved the density from 0.6114 to 0.6153, so the count
+  stays at 64. The sign-off time-outs are doubled (``patience = 2``), because
+  a modulator run came within 1.6 minutes of its 25-minute time-out.
+
 - ngspice limits its step to the print step of ``tran`` when no maximum is
   given, so a 20 ns print step forced 570 points a period. Fix: a 500 ns
   print step, which lets the truncation error set the step.

@@ -236,8 +236,10 @@ README's commands tried on a fresh clone.
      - serious
      - The whole CI run is the budget, aimed at 30 minutes on 8 cores. Limits
        stay counts.
-     - CI's time and each bench's time, recorded in the README.
-     - see the README
+     - CI's time and each bench's time, recorded in the README. The CI run
+       of commit 13a82a0 took 31.9 minutes, with four modulator runs of up to
+       24.4 minutes on the extracted core.
+     - 1.9 minutes over the aim, listed
    * - 4
      - The loop benches held the same unity-gain crossing search six times.
      - minor
