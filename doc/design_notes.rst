@@ -170,7 +170,7 @@ Benches and simulation time
   CI took 31.9 minutes. Settling for 32 periods instead of 64 saved 3
   minutes at tt but moved the density from 0.6114 to 0.6153, so the count
   stays at 64. The sign-off time-outs are doubled (``patience = 2``), because
-  a modulator run came within 1.6 minutes of its 25-minute time-out.
+  a modulator run came within a minute of its old 25-minute time-out.
 
 - ngspice limits its step to the print step of ``tran`` when no maximum is
   given, so a 20 ns print step forced 570 points a period. Fix: a 500 ns
