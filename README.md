@@ -55,7 +55,7 @@ The planted faults are caught in the same run: the start-up device's gate on the
 
 The ones density at tt and +0.3 V moved from 0.6251 on the schematic core to 0.6114 on the extracted one, while ss, ff and −0.6 V stayed within 0.004 of their ideal values. Its cause is being traced and is recorded in doc/design_notes.rst.
 
-CI took 31.9 minutes, against an aim of 30. The longest runs were the modulator (four runs of up to 24.4 minutes each, with the extracted core) and the trim bench (20 samples of up to 5.2 minutes each). The held-phase benches took up to 2.6 minutes a run, and every other bench less than 2.5 minutes.
+CI took 31.9 minutes, against an aim of 30. A second run of `.ci/run` on a fresh clone of commit 6d6ca3a, which changed only documents, the pending list and a plot target, gave the same figures in 33.8 minutes while two other simulations shared the machine. The longest runs were the modulator (four runs of up to 24.4 minutes each, with the extracted core) and the trim bench (20 samples of up to 5.2 minutes each). The held-phase benches took up to 2.6 minutes a run, and every other bench less than 2.5 minutes.
 
 ## The drawn core
 
