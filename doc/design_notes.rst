@@ -172,6 +172,27 @@ Benches and simulation time
   stays at 64. The sign-off time-outs are doubled (``patience = 2``), because
   a modulator run came within a minute of its old 25-minute time-out.
 
+- On the extracted core the modulator at tt and +0.3 V read 0.6114, against
+  0.6251 on the schematic, while ss, ff and -0.6 V stayed near their ideal
+  values. Runs of the same deck with every node saved showed the cause. At
+  the rising clock edge of period 287 ngspice took one 1 ns step across the
+  top of the 2 ns ramp, and in it the reset flop of the control logic was set
+  and the DOUT flop cleared, with every input of both clean (EN above 1.799
+  V, the supply within 0.6 mV). The false reset held DOUT low and shorted
+  both integrators for five periods, and those periods are the whole
+  deficit: every clean 256-period window of a 512-period run holds exactly
+  160 ones. ngspice dropped the bench's time marks inside the ramp at 54
+  rising edges of that run, and only this one flipped a flop. With EN's
+  source resistor at 1 Ohm the step at that edge was finer and nothing
+  flipped (0.6251 over 200 periods), and with a second, non-repeating mark
+  source of 0.2 to 3 ns into every edge no edge was stepped coarsely and the
+  density was 0.6251 over the standard window, at about 25% more run time.
+  The cause of the lost marks is not found; the mark source repeats from a
+  point on the rising edge, which may round there. Fix, not applied yet:
+  marks that ngspice keeps at every edge, and a measure of the reset during
+  the window that fails the run if it rises, so that a false reset cannot
+  move the density quietly.
+
 - ngspice limits its step to the print step of ``tran`` when no maximum is
   given, so a 20 ns print step forced 570 points a period. Fix: a 500 ns
   print step, which lets the truncation error set the step.
