@@ -238,8 +238,9 @@ README's commands tried on a fresh clone.
        stay counts.
      - CI's time and each bench's time, recorded in the README. The CI run
        of commit 13a82a0 took 31.9 minutes, with four modulator runs of up to
-       24.4 minutes on the extracted core.
-     - 1.9 minutes over the aim, listed
+       24.4 minutes on the extracted core. Later clean-clone runs took 33.8
+       minutes with other simulations on the machine and 25.0 minutes alone.
+     - over the aim in two of three runs, listed
    * - 4
      - The loop benches held the same unity-gain crossing search six times.
      - minor

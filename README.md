@@ -55,7 +55,7 @@ The planted faults are caught in the same run: the start-up device's gate on the
 
 The ones density at tt and +0.3 V reads 0.6114 on the extracted core, against 0.6251 on the schematic. The cause is in the simulation, not the circuit: at the rising clock edge of period 287 ngspice stepped across the clock ramp in one 1 ns step, two flip-flops of the control logic changed state with clean inputs, and the false reset held DOUT low and shorted both integrators for five periods. In a longer run of the same deck every 8-period block outside that event holds 5 ones, and with extra time marks kept at every edge the density came to 0.6251 (doc/design_notes.rst). The vg peak of 58 mV at tt is that event's transient; outside it the peak is 38 mV. The bench fix is not applied yet and is listed in `signoff/pending`.
 
-CI took 31.9 minutes, against an aim of 30. A second run of `.ci/run` on a fresh clone of commit 6d6ca3a, which changed only documents, the pending list and a plot target, gave the same figures in 33.8 minutes while two other simulations shared the machine. The longest runs were the modulator (four runs of up to 24.4 minutes each, with the extracted core) and the trim bench (20 samples of up to 5.2 minutes each). The held-phase benches took up to 2.6 minutes a run, and every other bench less than 2.5 minutes.
+CI took 31.9 minutes, against an aim of 30. Two more runs of `.ci/run` on fresh clones, of commit 6d6ca3a (documents, the pending list and a plot target changed) and of commit e55904b (documents and the pending list), gave the same figures in 33.8 minutes, while two other simulations shared the machine, and in 25.0 minutes on an otherwise idle machine. The longest runs were the modulator (four runs of up to 24.4 minutes each, with the extracted core) and the trim bench (20 samples of up to 5.2 minutes each). The held-phase benches took up to 2.6 minutes a run, and every other bench less than 2.5 minutes.
 
 ## The drawn core
 
