@@ -24,7 +24,7 @@ SYNTH := read_liberty -lib $(LIBERTY); \
   hierarchy -top keisrmod_ctrl -purge_lib; \
   write_json $(CTRL)/keisrmod_ctrl.json
 
-.PHONY: all clean test layout crossings plots
+.PHONY: all clean test layout crossings plots flow mismatch
 .DELETE_ON_ERROR:
 
 all: $(CTRL)/keisrmod_ctrl.spice layout
@@ -78,6 +78,24 @@ plots: build/gds/sr_integrator.gds layout/plot.py
 # Crossed corners of every block, outside CI; the record is committed
 crossings: all
 	bash crossings/run.sh
+
+# MISMATCH RECORD
+# Both mismatch rows at 200 fixed seeds, outside CI. signoff sim exits 1 when
+# a run fails or a row is unmet, and the record lists both, so only its other
+# exit codes (2 for a configuration it cannot read) stop the target.
+MISMATCH := build/mismatch
+MISMATCH_SAMPLES := 200
+MISMATCH_JOBS ?= 3
+MISMATCH_SIM = signoff sim signoff/keisrmod.toml opamp1_gain trim --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH)
+
+mismatch: all $(VENV)/done
+	$(MISMATCH_SIM) || test $$? -eq 1
+	$(VENV)/bin/python scripts/mismatch_record.py $(MISMATCH) --samples $(MISMATCH_SAMPLES) --command "$(MISMATCH_SIM)"
+
+# STOCK FLOW
+# The control logic alone, as the logic_flow bench runs it
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf $(CTRL) build/devices build/gds

@@ -67,8 +67,6 @@ save x1p x1n
 let period = 9.765625e-6
 let step = 4e-3
 set step = "$&step"
-let vnominal = @vsup[dc]
-set vnominal = "$&vnominal"
 set slopes_ok = 1
 
 * RUN 1: CODE 0, THEN THE TEST STEP, THEN CODE +16
@@ -106,135 +104,81 @@ if (slope_ratio lt 0.8) | (slope_ratio gt 1.2)
   echo slope check failed: x1 moved $&slope_ratio of c1 per volt of test voltage per period
 end
 
-* PREDICTED CODES
-* The DAC is linear, so the zero lies between two adjacent codes, and both
-* are measured
-let exact = -offset_code0_mv/lsb_mv
-let low = floor(exact)
-let low = low*(low ge -31) - 31*(low lt -31)
-let low = low*(low le 30) + 30*(low gt 30)
-set low = "$&low"
-let high = $low + 1
-set high = "$&high"
+* TESTER'S SEARCH ON THE MODEL
+* The model runs the production search on the bit stream with this sample's
+* offset and step, and returns the chosen code with its bits. A search that
+* fails writes no file, and a failed load leaves the current plot, with its
+* placeholder code, in place, so nothing is confirmed.
+echo "$&offset_code0_mv $&lsb_mv" > trim_record.txt
+shell $ROOT/build/venv/bin/python $ROOT/model/tester_trim.py trim_record.txt trim_code.raw
+let code = 99
+load trim_code.raw
+if code = 99
+  set slopes_ok = 0
+  echo tester search failed: no code to confirm
+else
+  let trim_code = code
+  print trim_code
+  alterparam ca5 = $&bit5
+  alterparam ca4 = $&bit4
+  alterparam ca3 = $&bit3
+  alterparam ca2 = $&bit2
+  alterparam ca1 = $&bit1
+  alterparam ca0 = $&bit0
+  alterparam cb5 = $&bit5
+  alterparam cb4 = $&bit4
+  alterparam cb3 = $&bit3
+  alterparam cb2 = $&bit2
+  alterparam cb1 = $&bit1
+  alterparam cb0 = $&bit0
+  alterparam vtb = 0
+  set worst = 0
 
-* RUN 2: THE TWO CODES
-let rest = abs($low)
-let bit4 = rest ge 16
-let rest = rest - 16*bit4
-let bit3 = rest ge 8
-let rest = rest - 8*bit3
-let bit2 = rest ge 4
-let rest = rest - 4*bit2
-let bit1 = rest ge 2
-let rest = rest - 2*bit1
-let bit0 = rest ge 1
-let bit5 = $low lt 0
-alterparam ca5 = $&bit5
-alterparam ca4 = $&bit4
-alterparam ca3 = $&bit3
-alterparam ca2 = $&bit2
-alterparam ca1 = $&bit1
-alterparam ca0 = $&bit0
-let rest = abs($high)
-let bit4 = rest ge 16
-let rest = rest - 16*bit4
-let bit3 = rest ge 8
-let rest = rest - 8*bit3
-let bit2 = rest ge 4
-let rest = rest - 4*bit2
-let bit1 = rest ge 2
-let rest = rest - 2*bit1
-let bit0 = rest ge 1
-let bit5 = $high lt 0
-alterparam cb5 = $&bit5
-alterparam cb4 = $&bit4
-alterparam cb3 = $&bit3
-alterparam cb2 = $&bit2
-alterparam cb1 = $&bit1
-alterparam cb0 = $&bit0
-alterparam vtb = 0
-alterparam tchange1 = 8.056640625e-5
-alterparam tchange2 = 1.7822265625e-4
-reset
-tran 500n 254u uic
-let x1 = v(x1p) - v(x1n)
-meas tran a0 find x1 at=117.1375u
-meas tran a1 find x1 at=175.73125u
-meas tran b0 find x1 at=195.2625u
-meas tran b1 find x1 at=253.85625u
-let offset_low = -(a1 - a0)/6/$slope*1000
-let offset_high = -(b1 - b0)/6/$slope*1000
-let better = abs(offset_low) le abs(offset_high)
-let trim_code = $low*better + $high*(1 - better)
-let offset_nominal_mv = abs(offset_low)*better + abs(offset_high)*(1 - better)
-print trim_code offset_nominal_mv
-set worst = "$&offset_nominal_mv"
-
-* CONFIRMATION AT THE SUPPLY AND TEMPERATURE ENDS
-* The chosen code is held in both halves of each run. The DAC ripple of the
-* first window, against its nominal size, scales the slope and shows that
-* the integrator still moves by c1.
-let chosen = trim_code
-let rest = abs(chosen)
-let bit4 = rest ge 16
-let rest = rest - 16*bit4
-let bit3 = rest ge 8
-let rest = rest - 8*bit3
-let bit2 = rest ge 4
-let rest = rest - 4*bit2
-let bit1 = rest ge 2
-let rest = rest - 2*bit1
-let bit0 = rest ge 1
-let bit5 = chosen lt 0
-alterparam ca5 = $&bit5
-alterparam ca4 = $&bit4
-alterparam ca3 = $&bit3
-alterparam ca2 = $&bit2
-alterparam ca1 = $&bit1
-alterparam ca0 = $&bit0
-alterparam cb5 = $&bit5
-alterparam cb4 = $&bit4
-alterparam cb3 = $&bit3
-alterparam cb2 = $&bit2
-alterparam cb1 = $&bit1
-alterparam cb0 = $&bit0
-set condition = 1
-dowhile $condition le 4
-  if $condition le 2
-    alterparam vdd = 1.62
-  else
-    alterparam vdd = 1.98
+  * CONFIRMATION AT 27 C AND 1.8 V, THEN AT THE SUPPLY AND TEMPERATURE ENDS
+  * Point 0 keeps the corner's own supply and temperature. The chosen code
+  * is held in both halves of each run. The DAC ripple of the first window,
+  * against its nominal size, scales the slope and shows that the integrator
+  * still moves by c1.
+  set condition = 0
+  dowhile $condition le 4
+    if ($condition = 1) | ($condition = 2)
+      alterparam vdd = 1.62
+    end
+    if $condition ge 3
+      alterparam vdd = 1.98
+    end
+    reset
+    if ($condition = 1) | ($condition = 3)
+      option temp = -20
+    end
+    if ($condition = 2) | ($condition = 4)
+      option temp = 85
+    end
+    tran 500n 175.9u uic
+    let x1 = v(x1p) - v(x1n)
+    meas tran a0 find x1 at=117.1375u
+    meas tran a1 find x1 at=175.73125u
+    meas tran ripple_end find x1 at=126.903125u
+    meas tran ripple_start find x1 at=122.0203125u
+    let ripple_ratio = abs(ripple_end - ripple_start)/$ripple_nominal
+    let offset_end_mv = abs((a1 - a0)/6/($slope*ripple_ratio))*1000
+    print ripple_ratio offset_end_mv
+    if (ripple_ratio lt 0.8) | (ripple_ratio gt 1.2)
+      set slopes_ok = 0
+      echo ripple check failed at condition $condition: the DAC moved x1 by $&ripple_ratio of its nominal step
+    end
+    let worst = ($worst gt offset_end_mv)*$worst + ($worst le offset_end_mv)*offset_end_mv
+    set worst = "$&worst"
+    let condition = $condition + 1
+    set condition = "$&condition"
   end
-  reset
-  if ($condition = 1) | ($condition = 3)
-    option temp = -20
-  else
-    option temp = 85
-  end
-  tran 500n 175.9u uic
-  let x1 = v(x1p) - v(x1n)
-  meas tran a0 find x1 at=117.1375u
-  meas tran a1 find x1 at=175.73125u
-  meas tran ripple_end find x1 at=126.903125u
-  meas tran ripple_start find x1 at=122.0203125u
-  let ripple_ratio = abs(ripple_end - ripple_start)/$ripple_nominal
-  let offset_end_mv = abs((a1 - a0)/6/($slope*ripple_ratio))*1000
-  print ripple_ratio offset_end_mv
-  if (ripple_ratio lt 0.8) | (ripple_ratio gt 1.2)
-    set slopes_ok = 0
-    echo ripple check failed at condition $condition: the DAC moved x1 by $&ripple_ratio of its nominal step
-  end
-  let worst = ($worst gt offset_end_mv)*$worst + ($worst le offset_end_mv)*offset_end_mv
-  set worst = "$&worst"
-  let condition = $condition + 1
-  set condition = "$&condition"
 end
 
 if $slopes_ok = 1
   let offset_mv = $worst
   print offset_mv
 else
-  echo offset withheld: the integrator did not move by c1 at every point
+  echo offset withheld: no code, or the integrator did not move by c1 at every point
 end
 .endc
 .end
