@@ -6,8 +6,6 @@ keisrmod modulator, whole circuit on transistors
 .param vin=0.3
 .param period=9.765625u
 .param ten=2u
-.param tstart={ten + 66*period + 0.5*period + 3n}
-.param tstop={tstart + 256*period}
 
 * SUPPLIES AND REFERENCES
 vsup vddsrc 0 {vdd}
@@ -37,36 +35,65 @@ rt1 trimsrc trim1 1k
 rt0 trimsrc trim0 1k
 
 * TIME-STEP MARKS
-* Corners 1 to 128 ns after each clock edge make ngspice shorten its steps
-* there. With 7 ns steps over the comparator's latch the trapezoidal rule rang
-* and flipped a few decisions, and at ff the flip-flops missed captures. The
-* source drives a resistor alone and touches no circuit node.
-vmark mark 0 pwl(0 0 1n 1 2n 0 4n 1 8n 0 16n 1 32n 0 64n 1 128n 0 {period/2} 0 {period/2 + 1n} 1 {period/2 + 2n} 0 {period/2 + 4n} 1 {period/2 + 8n} 0 {period/2 + 16n} 1 {period/2 + 32n} 0 {period/2 + 64n} 1 {period/2 + 128n} 0 {period} 0) r=0
-rmark mark 0 1k
+* Breakpoints 0.2 to 128 ns after every clock edge keep ngspice's steps short
+* through the clock ramp, the comparator's latch and the flip-flops. With 7 ns
+* steps over the latch the trapezoidal rule rang and flipped a few decisions,
+* at ff the flip-flops missed captures, and one 1 ns step across the ramp set
+* the reset flop with clean inputs. Pulse sources are used because ngspice
+* sets a breakpoint at each of their corners in every period. A repeating PWL
+* from time 0 dropped its marks at some rising edges. The sources drive
+* resistors alone and touch no circuit node.
+vmark1 mark1 0 pulse(0 1 0.2n 0.8n 0.8n {period/2 - 0.8n} {period})  $ 0.2 and 1 ns
+rmark1 mark1 0 1k
+vmark2 mark2 0 pulse(0 1 2n 1n 1n {period/2 - 1n} {period})  $ 2 and 3 ns
+rmark2 mark2 0 1k
+vmark3 mark3 0 pulse(0 1 4n 4n 4n {period/2 - 4n} {period})  $ 4 and 8 ns
+rmark3 mark3 0 1k
+vmark4 mark4 0 pulse(0 1 16n 16n 16n {period/2 - 16n} {period})  $ 16 and 32 ns
+rmark4 mark4 0 1k
+vmark5 mark5 0 pulse(0 1 64n 64n 64n {period/2 - 64n} {period})  $ 64 and 128 ns
+rmark5 mark5 0 1k
 
 * MACRO AND ITS LOAD
 xdut vdd 0 vrefp vrefn inp inn clk en trim5 trim4 trim3 trim2 trim1 trim0 dout keisrmod
 xload clk dout 0 0 vdd vdd qout sky130_fd_sc_hd__dfxtp_1
 cwout dout 0 20f
 
-.save v(dout) v(qout) v(vdd) v(vddsrc) v(vrefpsrc) v(vrefp) i(vsup) i(vrp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.vgp) v(xdut.xint1.vgn)
+.save v(dout) v(qout) v(vdd) v(vddsrc) v(vrefpsrc) v(vrefp) i(vsup) i(vrp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.rst)
 .options klu
-.tran 500n {tstop + 100n}
-
-* FIGURES
-* DOUT changes just after each falling edge, so a window from one falling edge
-* to the 256th after it holds exactly 256 whole bits
-.meas tran dout_avg avg v(dout) from={tstart} to={tstop}
-.meas tran ones_density param='dout_avg/vdd'
-.meas tran supply_w avg par('-v(vddsrc)*i(vsup) - v(vrefpsrc)*i(vrp)') from={tstart} to={tstop}
-.meas tran power_uw param='supply_w*1e6'
-.meas tran x1_peak_v max par('abs(v(xdut.x1p) - v(xdut.x1n))') from={tstart} to={tstop}
-.meas tran x2_peak_v max par('abs(v(xdut.x2p) - v(xdut.x2n))') from={tstart} to={tstop}
-.meas tran vg_peak_v max par('abs(v(xdut.xint1.vgp) - v(xdut.xint1.vgn))') from={tstart} to={tstop}
-.meas tran vg_peak_mv param='vg_peak_v*1000'
-
 .control
 set num_threads=1
+tran 500n 3159.2826875u
+
+* WINDOW AND RESET CHECK
+* The window opens 3 ns after the falling clock edge at 67.5 periods, more
+* than 64 periods after EN, and closes 256 periods later. DOUT changes
+* just after each falling edge, so the window holds exactly 256 whole bits.
+* Its ends are written out in microseconds, and must follow period, because
+* meas in .control reads a time in e-notation to seven digits only. A reset
+* inside the window shorts both integrators and holds DOUT low, so no figure
+* is printed after one.
+let supply_v = @vsup[dc]
+meas tran rst_peak max v(xdut.rst) from=659.1826875u to=3159.1826875u
+if rst_peak lt supply_v/2
+  meas tran dout_avg avg v(dout) from=659.1826875u to=3159.1826875u
+  let supply_power = -v(vddsrc)*i(vsup) - v(vrefpsrc)*i(vrp)
+  meas tran supply_w avg supply_power from=659.1826875u to=3159.1826875u
+  let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
+  meas tran x1_peak_v max x1 from=659.1826875u to=3159.1826875u
+  let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
+  meas tran x2_peak_v max x2 from=659.1826875u to=3159.1826875u
+  let vg = abs(v(xdut.xint1.vgp) - v(xdut.xint1.vgn))
+  meas tran vg_peak_v max vg from=659.1826875u to=3159.1826875u
+
+  * FIGURES
+  let ones_density = dout_avg/supply_v
+  let power_uw = supply_w*1e6
+  let vg_peak_mv = vg_peak_v*1000
+  print ones_density power_uw vg_peak_mv
+else
+  echo no figures: the integrator reset rose to $&rst_peak V inside the window
+end
 .endc
 
 .end

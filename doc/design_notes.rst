@@ -187,11 +187,18 @@ Benches and simulation time
   flipped (0.6251 over 200 periods), and with a second, non-repeating mark
   source of 0.2 to 3 ns into every edge no edge was stepped coarsely and the
   density was 0.6251 over the standard window, at about 25% more run time.
-  The cause of the lost marks is not found; the mark source repeats from a
-  point on the rising edge, which may round there. Fix, not applied yet:
-  marks that ngspice keeps at every edge, and a measure of the reset during
-  the window that fails the run if it rises, so that a false reset cannot
-  move the density quietly.
+  The cause of the lost marks is not found; the mark source repeated from
+  time 0, which is a rising edge. Fix: five pulse sources mark 0.2 to 128 ns
+  after every edge (ngspice sets a breakpoint at each corner of a pulse in
+  every period), and the bench measures the reset over its window and prints
+  no figure if it rose. Every edge of a tt run then held 17 or more points in
+  its 2 ns ramp, the largest step touching a ramp was 0.3 ns, and the run
+  took about 3% longer. A pulse of zero width marked its first period only,
+  and a set of seven marks gave a 2.5 ns DOUT glitch at ff, so ten are used.
+- The modulator's window opened 66.5 periods and 3 ns after EN, which rises
+  2 us after the clock starts, so it began 2 us after a falling edge and
+  held 255 whole bits and parts of two more. Fix: the window opens 3 ns
+  after the falling edge at 67.5 periods and holds exactly 256 bits.
 
 - ngspice limits its step to the print step of ``tran`` when no maximum is
   given, so a 20 ns print step forced 570 points a period. Fix: a 500 ns
@@ -238,6 +245,46 @@ Drawn core
   draw, while each drawn unit in the extracted netlist draws its own, so
   mismatch figures from the schematic and the extracted core differ by
   sample.
+
+Behavioural model and trim
+--------------------------
+
+- A cold .op of the first integrator with the reset asserted landed in the
+  second DC state, with x1 at vdd, even at tt. Fix: each block run of the
+  model starts its integrator from EN low in a short transient and uses the
+  end point as .nodeset for the decks that follow.
+- With the reset asserted the virtual grounds sit near vdd/2, where a reset
+  switch conducts poorly (about 188 kOhm at ss), so Rin measured through it
+  read high. Fix: each resistance is measured as its resistor string plus its
+  own dump switch, which is the same size as the phase switch and sits at the
+  same common mode in operation. Part of the reference current feeds the
+  trim DAC, and taking the phi1 and phi2 points together removes it.
+- The hints in benches/held_phase.spice name nets inside the schematic op-amp.
+  signoff renames them for the extracted netlist in deck benches only, so the
+  model's held-phase decks, which a command runs, carry the renamed hints
+  themselves. Without them phi1 was accepted at gmin 1e-9 with the virtual
+  ground 3.6 mV off, and the noise total read 10.3 uVrms against 8.15 uVrms
+  with them, which equals integrator1_noise at tt, 27 C.
+- A phi2 .noise run after the phi1 run in one session built its own operating
+  point without op-amp gain, although the .op just accepted was sound. Fix:
+  each phase's noise runs in its own deck, which checks its signal gain
+  against 1/(2 pi f R Cint) within 25%.
+- integrator1_loop finds no DC point in phi1 at tt, 27 C (the locked rows run
+  it at -20 and 85 C only). The model's own loop deck, without the hints,
+  converges at every corner.
+- In the trim bench, ``load`` of a missing rawfile only prints "no data
+  read" and the deck carried on, so a failed search would have been
+  confirmed at the previous code. Fix: a placeholder code is set in the
+  current plot before the load, and no confirmation runs while it is there.
+- ngspice's ``shell`` does not pass quotes or a second command after a
+  semicolon intact. The model is called with plain arguments only.
+
+Control logic
+-------------
+
+- Under Icarus 13, ``$isunknown`` on a concatenation kept returning 1 after
+  both bits had become known. The reset test checks ``(rst ^ dout) === 1'bx``
+  instead.
 
 Crossed corners
 ---------------

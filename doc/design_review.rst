@@ -55,10 +55,13 @@ First review
      - serious
      - The search compares its last two codes and keeps the one nearer zero.
        The tester's window rule goes with the model.
-     - The trim bench on transistors keeps the better of its last two codes.
-       The model's search and its pytest cases are not built yet and are
-       listed in signoff/pending.
-     - partly built
+     - The tester's search on the model (model/tester_trim.py) takes a
+       sinc2-weighted window of two 8,192-period boxcars and ends on the
+       better of its last code and the next. tests/test_tester_trim.py holds
+       known answers on both sides of a step, a reversed trim sign and an
+       offset beyond the range that must fail, and garbled or missing records
+       that must fail. The trim bench calls it for every sample.
+     - in place
    * - 5
      - Mismatch draws follow netlist order, so an offset from one deck is not
        the offset inside sr_integrator.
@@ -83,9 +86,11 @@ First review
      - serious
      - The modulator bench prints the peak states over its window.
      - Project rows x1_peak_tt and x2_peak_tt hold them within 30% of the
-       ideal loop's values. x2_peak_tt is met. x1_peak_tt is unmet (0.417 V),
-       because x1 runs on after each phase, and stands in signoff/pending.
-       The model's comparison waits for the model.
+       ideal loop's values. x2_peak_tt is met. x1_peak_tt is unmet and stands
+       in signoff/pending with its analysis. The model prints its own peaks
+       at every corner beside the transistors' (README), and its coefficient
+       rows model_c1, model_c2 and model_k1_over_k2 fail on a wrong R2 or C2.
+       The planted fault with C2 drawn at twice its value fails model_c2.
      - in place, x1 row unmet
    * - 8
      - A start-up device that never turns off passes.
@@ -103,8 +108,10 @@ First review
      - A 256-period window eats the model agreement goal.
      - minor
      - The model reports its density over at least 16,384 periods.
-     - The density agreement goals, once the model exists.
-     - not built yet
+     - The model's ones density is taken over 16,384 periods after 256 of
+       settling, and the density_agreement goals compare it with the
+       transistors at each corner.
+     - in place
    * - 11
      - CI time fills the 30-minute aim.
      - minor
@@ -116,8 +123,10 @@ First review
      - minor
      - dr_db against a 1.2 V sine with the quantisation floor from small
        inputs, circuit noise aimed at 12 uVrms.
-     - The dynamic_range stretch row, once the model exists.
-     - not built yet
+     - The model's dr_db refers a 1.2 V sine to the in-band noise of a run
+       at -60 dBFS at each corner, with the circuit noise of the held-phase
+       .noise runs shaped into the input. The dynamic_range stretch row.
+     - in place
    * - 13
      - The core area is nearer 0.06 mm2.
      - minor
@@ -157,16 +166,19 @@ Second review
      - A dead or miswired second integrator passes every density row.
      - serious
      - Project rows on the peak states, as first review item 7.
-     - x2_peak_tt (met, 0.082 V against 0.0525 to 0.0975 V) would read near
-       zero with a dead second integrator. The planted fault on the second
-       integrator's reset polarity is not entered yet and is listed.
-     - fixed, fault not built yet
+     - x2_peak_tt would read near zero with a dead second integrator. The
+       model's c2 row fails on a C2 drawn at twice its value, and that slip
+       is a planted fault.
+     - fixed
    * - 3
      - The tester's trim procedure on the bitstream is never built or run.
      - serious
      - It belongs to the model, with a window of at least 32,768 periods.
-     - Listed in signoff/pending until the model exists.
-     - not built yet
+     - The trim bench runs the tester's search on the model for every
+       sample, with the window of first review item 4 (two cascaded
+       8,192-period boxcars, whose end error is far below a plain mean's of
+       32,768 periods), and confirms the code on transistors.
+     - in place
    * - 4
      - With RC 20% low at 1.62 V, x2 reaches 0.98 V differential after reset
        at -0.9 V input, which op-amp 2 cannot swing.
@@ -174,9 +186,11 @@ Second review
      - c2 is 0.15 (R2 6.66 MOhm, C2 9.77 pF), and k2 rises to 7.63 to keep
        the NTF. The ideal loop then peaks at 0.59 V differential in that case.
        At +0.3 V the ideal x2 peak becomes 0.075 V.
-     - x2_peak_tt holds the new value. The low-RC, 1.62 V check of
-       stable_input_v waits for the model.
-     - fixed in the circuit, model check not built yet
+     - x2_peak_tt holds the new value. The model's stable_input_v is the
+       smaller of the runs with the measured RC and with RC 20% low, each
+       integrator clipped at the swing measured at that corner, so at ss it
+       covers the low-RC, 1.62 V case.
+     - fixed
    * - 5
      - No row judges the stability of the trim DAC's V-to-I amplifier.
      - serious
