@@ -24,7 +24,7 @@ SYNTH := read_liberty -lib $(LIBERTY); \
   hierarchy -top keisrmod_ctrl -purge_lib; \
   write_json $(CTRL)/keisrmod_ctrl.json
 
-.PHONY: all clean test layout crossings plots flow mismatch
+.PHONY: all clean test layout crossings plots flow mismatch datasheet
 .DELETE_ON_ERROR:
 
 all: $(CTRL)/keisrmod_ctrl.spice layout
@@ -91,6 +91,15 @@ MISMATCH_SIM = signoff sim signoff/keisrmod.toml opamp1_gain trim --samples $(MI
 mismatch: all $(VENV)/done
 	$(MISMATCH_SIM) || test $$? -eq 1
 	$(VENV)/bin/python scripts/mismatch_record.py $(MISMATCH) --samples $(MISMATCH_SAMPLES) --command "$(MISMATCH_SIM)"
+
+# DATASHEET CURVES
+# From the spec folder of a whole sign-off run and the mismatch record; name
+# the run in DATASHEET_RUN
+SIGNOFF_SPEC ?= build/signoff/keisrmod/spec
+DATASHEET_RUN ?= signoff run of the work tree
+datasheet: $(VENV)/done
+	$(VENV)/bin/python scripts/datasheet_plots.py $(SIGNOFF_SPEC) --offsets mismatch/offsets.csv \
+	  --label "$(DATASHEET_RUN)" --offset-label "make mismatch, mismatch/record.md" --out doc
 
 # STOCK FLOW
 # The control logic alone, as the logic_flow bench runs it

@@ -97,3 +97,270 @@ larger one, so the residual is within half a step plus the drift of the step.
 The same procedure is run on the behavioural model for every mismatch sample,
 and the transistor DC bench confirms the chosen code at 27 C and 1.8 V and at
 the four supply and temperature ends.
+
+Performance
+-----------
+
+Every figure below comes from one run of ``.ci/run`` on a fresh clone of
+commit 5c1403e, which ran ``signoff run`` on the project's configurations.
+The first integrator (sr_integrator, with opamp1 and the trim DAC inside it)
+is simulated as extracted from its layout (capacitance only) wherever it
+appears. The other analog blocks are schematics with junction areas and
+estimated wire loads, and the control logic is its synthesised
+sky130_fd_sc_hd netlist. The model's figures come from the behavioural model
+of the loop, whose every parameter is measured by block runs at the same
+corner in the same command. Noise is a .noise estimate in each held phase,
+because ngspice has no periodic noise analysis. The worst point is given.
+
+Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors
+high) and ff (1.98 V, 85 C, low), each also at -20 and 85 C where a row
+names both temperature ends. Mismatch rows use 20 fixed seeds at the corner
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 14 16 20
+
+   * - Row
+     - Limit
+     - Value
+     - Worst point
+     - Source
+   * - Ones density at +0.3 V DC
+     - 0.610 to 0.640
+     - 0.62498
+     - ss
+     - transistors, extracted core
+   * - Ones density at -0.6 V DC
+     - 0.235 to 0.265
+     - 0.24999
+     - tt
+     - transistors, extracted core
+   * - Power at 1.8 V, 27 C, VDD and VREFP
+     - at most 45 uW
+     - 23.8 uW
+     - tt
+     - transistors, extracted core
+   * - SNDR at -6 dBFS in 200 Hz
+     - at least 80 dB
+     - 89.9 dB
+     - ss
+     - model
+   * - Dynamic range in 200 Hz (stretch)
+     - at least 92 dB
+     - 92.6 dB
+     - ss
+     - model
+   * - Largest stable DC input
+     - at least 0.9 V
+     - 1.05 V
+     - tt and ff, RC 20% low
+     - model, integrators clipped at their measured swing
+   * - Input noise, 0.5 to 200 Hz
+     - at most 30 uVrms
+     - 8.86 uVrms
+     - ss, 85 C
+     - .noise estimate, extracted core
+   * - Input offset after trim, 20 samples
+     - at most 1.0 mV (0.5 mV stretch)
+     - 0.294 mV
+     - tt, sample 10
+     - model search, transistor confirmation, extracted core
+   * - First op-amp DC gain, 20 samples
+     - at least 70 dB
+     - 105.2 dB
+     - ss, -20 C, sample 6
+     - schematic
+   * - First op-amp phase margin in its integrator
+     - at least 55 deg
+     - 79.0 deg
+     - ff, 85 C
+     - extracted core
+   * - First op-amp common-mode loop phase margin
+     - at least 45 deg
+     - 67.1 deg
+     - ff, 85 C
+     - extracted core
+   * - Second op-amp phase margin, differential and common mode
+     - at least 45 deg
+     - 73.5 and 72.4 deg
+     - ff, 85 C
+     - schematic
+   * - Bias current after a 10 ms supply ramp
+     - at least 0.3 uA
+     - 0.405 uA
+     - ss, -20 C
+     - schematic
+   * - Bias after a ramp over bias after EN
+     - 0.98 to 1.02
+     - 0.998
+     - ff, 85 C
+     - schematic
+   * - Model ones density at +0.3 V, 16,384 periods
+     - 0.610 to 0.640, within 0.01 of the transistors
+     - 0.62488 (agreement 0.0001)
+     - ff
+     - model
+   * - Logic bench failures and unknown outputs after reset
+     - 0 and 0
+     - 0 and 0
+     - RTL
+     - Icarus
+   * - Logic routing violations, setup and hold slack
+     - 0, at least 0 ns, at least 0 ns
+     - 0, 96.9 ns, 0.204 ns
+     - slow and fast corners, 5% derate
+     - stock OpenROAD flow on sky130hd
+
+The project's own rows, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 14 16 20
+
+   * - Row
+     - Limit
+     - Value
+     - Worst point
+     - Source
+   * - Peak x1 at +0.3 V (unmet)
+     - 0.168 to 0.312 V
+     - 0.385 V
+     - tt
+     - transistors, extracted core
+   * - Peak x2 at +0.3 V
+     - 0.0525 to 0.0975 V
+     - 0.0767 V
+     - tt
+     - transistors, extracted core
+   * - c1, c2 and k1/k2 from the block runs
+     - 0.148 to 0.286, 0.111 to 0.214, 0.460 to 0.488
+     - 0.157, 0.124, 0.474
+     - ss
+     - model block runs
+   * - Trim step drift over supply and temperature
+     - at most 2%
+     - 1.69%
+     - tt
+     - schematic
+   * - Trim DAC amplifier phase margin
+     - at least 45 deg
+     - 81.9 deg
+     - ff, -20 C
+     - schematic
+   * - Start-up branch share
+     - at most 1%
+     - 0.80%
+     - ff, -20 C
+     - schematic
+
+The model and the transistors at +0.3 V, from the same run (the transistor
+peaks are over the 256-period window of the modulator bench, the model's over
+the same window of its own run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Density, transistors
+     - Density, model
+     - Peak x1, transistors
+     - Peak x1, model
+     - Peak x2, transistors
+     - Peak x2, model
+   * - tt
+     - 0.62499
+     - 0.62500
+     - 0.385 V
+     - 0.334 V
+     - 0.0767 V
+     - 0.0765 V
+   * - ss
+     - 0.62498
+     - 0.62506
+     - 0.348 V
+     - 0.237 V
+     - 0.0560 V
+     - 0.0505 V
+   * - ff
+     - 0.62499
+     - 0.62488
+     - 0.510 V
+     - 0.403 V
+     - 0.1229 V
+     - 0.1068 V
+
+The model leaves out the charge that the switches inject at the phase edges,
+which steps the virtual ground by tens of millivolts and reaches x1 through
+Cint, so its x1 peaks read lower. The coefficients that the model measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - c1
+     - c2
+     - k1/k2
+     - opamp1 DC gain
+     - opamp1 unity-gain frequency in the loop
+     - SNDR at -6 dBFS
+     - Dynamic range
+   * - tt
+     - 0.190
+     - 0.150
+     - 0.474
+     - 107.9 dB
+     - 0.50 MHz
+     - 93.3 dB
+     - 96.3 dB
+   * - ss
+     - 0.157
+     - 0.124
+     - 0.474
+     - 100.5 dB
+     - 0.43 MHz
+     - 89.9 dB
+     - 92.6 dB
+   * - ff
+     - 0.234
+     - 0.185
+     - 0.474
+     - 109.5 dB
+     - 0.61 MHz
+     - 94.0 dB
+     - 99.6 dB
+
+Curves
+------
+
+The curves are drawn by scripts/datasheet_plots.py from the run named under
+each picture.
+
+.. image:: datasheet_spectrum.png
+
+.. image:: datasheet_sndr.png
+
+.. image:: datasheet_density.png
+
+.. image:: datasheet_noise.png
+
+.. image:: datasheet_offset.png
+
+The offset histogram is drawn from the mismatch record (``make mismatch``,
+mismatch/record.md), 200 fixed seeds on commit 269afc9, whose trim bench,
+model search and first op-amp are those of the CI run above. Every sample is
+within 1.0 mV after trim and 199 of 200 within the 0.5 mV stretch limit. The
+worst, 0.589 mV, comes from a sample whose trim step at code -4 is not four
+times its step at code +16, which the search assumes. The first op-amp's DC
+gain is at least 105.0 dB on all 200 samples at -20 and 85 C.
+
+.. image:: sr_integrator_layout.png
+
+Layout
+------
+
+The drawn core measures 406.6 um by 559.0 um (0.227 mm2). Its input pair is
+common-centroid, Rin and Rdac are interleaved series units with end dummies,
+Cint is a 4 by 4 checkerboard in a ring of dummies, and the trim DAC's unit
+sources are point-symmetric about their reference diodes. It has zero DRC
+errors in Magic and in the PDK's KLayout deck, and its LVS matches.

@@ -242,7 +242,9 @@ README's commands tried on a fresh clone.
        modulator prints the peak differential virtual-ground excursion
        (vg_peak_mv).
      - The modulator bench. A dead second integrator is still caught by
-       x2_peak_tt's lower bound.
+       x2_peak_tt's lower bound and a wrong R2 or C2 by the model's c2 row.
+       The model, with opamp1's measured dynamics, reads 0.334 V at tt
+       against the transistors' 0.385 V in the CI run of commit 5c1403e.
      - unmet, analysed
    * - 3
      - The modulator took about 2.2 s a period at tt, 12 minutes a run, and
@@ -254,7 +256,10 @@ README's commands tried on a fresh clone.
        of commit 13a82a0 took 31.9 minutes, with four modulator runs of up to
        24.4 minutes on the extracted core. Later clean-clone runs took 33.8
        minutes with other simulations on the machine and 25.0 minutes alone.
-     - over the aim in two of three runs, listed
+       With the modulator's marks kept at every edge, the model, the logic
+       flow and two more planted faults, the CI run of commit 5c1403e took
+       27.9 minutes, the modulator runs 18 to 19.5 minutes each.
+     - within the aim in the last run
    * - 4
      - The loop benches held the same unity-gain crossing search six times.
      - minor

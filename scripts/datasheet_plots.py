@@ -111,7 +111,7 @@ def plot_density(spec, out, label):
     axes.plot(vin, [0.5 + v / 2.4 for v in vin], ":", color="0.3", linewidth=0.8, label="0.5 + Vin / 2.4 V")
     for point_vin, density, corner in transistor_density(spec):
         axes.plot(point_vin, density, "s", markersize=5, color=COLOURS.get(corner, "k"),
-                  label=f"transistors, {corner}")
+                  label=f"transistors, {corner}, {point_vin:+.1f} V")
     axes.set_xlabel("Differential input (V)")
     axes.set_ylabel("Ones density")
     axes.legend(fontsize=7)
@@ -147,7 +147,7 @@ def plot_offset(offsets, out, label):
     if not before:
         raise RunDataError(f"{offsets}: no complete sample")
     fig, axes = figure(label, f"Input offset before and after trim, {len(before)} mismatch samples, tt")
-    bins = [x / 4 for x in range(-40, 41)]
+    bins = [x / 10 for x in range(-50, 51)]
     axes.hist(before, bins=bins, alpha=0.6, label="at code 0")
     axes.hist(after, bins=bins, alpha=0.8, label="after trim, worst of five points")
     axes.axvline(1.0, color="0.5", linestyle="--", linewidth=0.8)

@@ -20,14 +20,14 @@ Its first integrator is a time-interleaved switched-resistor integrator. The inp
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a fresh clone of commit 13a82a0 (2026-12-20, 1912 s on 8 cores, empty HOME), which ran `signoff run` on signoff/keisrmod.toml and signoff/sr_integrator.toml. The first integrator (sr_integrator, with opamp1 and the trim DAC inside it) is drawn, and every bench that includes it simulates its extracted netlist (capacitance only). The other blocks, and opamp1 and the trim DAC in their own benches, are schematics with estimated wire loads. The worst point of each row is given. Rows marked unmet stand in `signoff/pending` with their reason.
+All figures below come from one run of `.ci/run` on a fresh clone of commit 5c1403e (2026-12-20, empty HOME, 8 cores), which ran `signoff run` on signoff/keisrmod.toml and signoff/sr_integrator.toml. The first integrator (sr_integrator, with opamp1 and the trim DAC inside it) is drawn, and every bench that includes it simulates its extracted netlist (capacitance only). The other blocks, and opamp1 and the trim DAC in their own benches, are schematics with estimated wire loads. Model rows come from the behavioural model, whose parameters are measured by block runs at the same corner inside the model's own bench. The worst point of each row is given. Rows marked unmet stand in `signoff/pending` with their reason.
 
-| Row | Limit | Value | Worst point | Netlist | State |
+| Row | Limit | Value | Worst point | Source | State |
 |---|---|---|---|---|---|
-| ones_density_tt | 0.610 to 0.640 | 0.6114 | tt, +0.3 V | extracted core | met |
-| ones_density_ss | 0.610 to 0.640 | 0.6210 | ss, +0.3 V | extracted core | met |
-| ones_density_ff | 0.610 to 0.640 | 0.6251 | ff, +0.3 V | extracted core | met |
-| ones_density_negative | 0.235 to 0.265 | 0.2501 | tt, −0.6 V | extracted core | met |
+| ones_density_tt | 0.610 to 0.640 | 0.62499 | tt, +0.3 V | extracted core | met |
+| ones_density_ss | 0.610 to 0.640 | 0.62498 | ss, +0.3 V | extracted core | met |
+| ones_density_ff | 0.610 to 0.640 | 0.62499 | ff, +0.3 V | extracted core | met |
+| ones_density_negative | 0.235 to 0.265 | 0.24999 | tt, −0.6 V | extracted core | met |
 | power | ≤ 45 µW | 23.8 µW | tt, +0.3 V | extracted core | met |
 | opamp1_phase_margin | ≥ 55° | 79.0° | ff, 85 C | extracted core | met |
 | opamp1_cmfb_phase_margin | ≥ 45° | 67.1° | ff, 85 C | extracted core | met |
@@ -35,12 +35,23 @@ All figures below come from one run of `.ci/run` on a fresh clone of commit 13a8
 | opamp2_cmfb_phase_margin | ≥ 45° | 72.4° | ff, 85 C | schematic | met |
 | bias_startup | ≥ 0.3 µA | 0.405 µA | ss, −20 C | schematic | met |
 | bias_startup_match | 0.98 to 1.02 | 0.998 | ff, 85 C | schematic | met |
-| opamp1_dc_gain | ≥ 70 dB | 105.2 dB, 20 samples | ss, −20 C | schematic | met |
+| opamp1_dc_gain | ≥ 70 dB | 105.2 dB, 20 samples | ss, −20 C, sample 6 | schematic | met |
 | input_noise | ≤ 30 µVrms | 8.86 µVrms | ss, 85 C | extracted core (.noise estimate) | met |
-| offset_after_trim | ≤ 1.0 mV | 0.294 mV, 20 samples | tt, sample 10 | extracted core | met |
-| offset_after_trim_stretch | ≤ 0.5 mV | 0.294 mV | tt, sample 10 | extracted core | met (stretch) |
+| offset_after_trim | ≤ 1.0 mV | 0.294 mV, 20 samples | tt, sample 10 | model search, extracted core | met |
+| offset_after_trim_stretch | ≤ 0.5 mV | 0.294 mV | tt, sample 10 | model search, extracted core | met (stretch) |
+| sndr | ≥ 80 dB | 89.9 dB | ss | model | met |
+| dynamic_range | ≥ 92 dB | 92.6 dB | ss | model | met (stretch) |
+| loop_stability | ≥ 0.9 V | 1.05 V | tt and ff, RC 20% low | model | met |
+| model_density_tt, _ss, _ff | 0.610 to 0.640 | 0.62500, 0.62506, 0.62488 | | model, 16,384 periods | met |
+| density_agreement_tt, _ss, _ff (goals) | ≤ 0.01 | 0.00001, 0.00008, 0.00011 | | model against transistors | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | met |
+| logic_routing | 0 | 0 | | stock flow, sky130hd | met |
+| logic_setup_slack, logic_hold_slack | ≥ 0 ns | 96.9 ns, 0.204 ns | slow and fast, 5% derate | stock flow, sky130hd | met |
 | x1_peak_tt (project) | 0.168 to 0.312 V | 0.385 V | tt, +0.3 V | extracted core | unmet |
-| x2_peak_tt (project) | 0.0525 to 0.0975 V | 0.0794 V | tt, +0.3 V | extracted core | met |
+| x2_peak_tt (project) | 0.0525 to 0.0975 V | 0.0767 V | tt, +0.3 V | extracted core | met |
+| model_c1 (project) | 0.148 to 0.286 | 0.157 to 0.234 | ss | model block runs | met |
+| model_c2 (project) | 0.111 to 0.214 | 0.124 to 0.185 | ss | model block runs | met |
+| model_k1_over_k2 (project) | 0.460 to 0.488 | 0.474 | | model block runs | met |
 | trim_step_drift (project) | ≤ 2% | 1.69% | tt | schematic | met |
 | trim_dac_phase_margin (project) | ≥ 45° | 81.9° | ff, −20 C | schematic | met |
 | startup_share (project) | ≤ 0.01 | 0.0080 | ff, −20 C | schematic | met |
@@ -48,14 +59,12 @@ All figures below come from one run of `.ci/run` on a fresh clone of commit 13a8
 | integrator1_noise_rails (project) | ≥ 0.2 V | 0.600 V | ss, −20 C | extracted core | met |
 | held_phase_margin (drawn core alone) | ≥ 55° | 73.8° | ff | extracted | met |
 | sr_integrator DRC, LVS, extraction | zero errors, match | 0 errors in KLayout and Magic, 214 devices and 27 ports match | | drawn | met |
-| sndr, dynamic_range, loop_stability, model_density_* | | not built | | model | pending |
-| logic_* | | not built | | | pending |
 
-The planted faults are caught in the same run: the start-up device's gate on the wrong net fails bias_startup, and a via left out of one Cint unit fails the LVS of sr_integrator. signoff/keisrmod.toml ends SIGNOFF OPEN and signoff/sr_integrator.toml SIGNOFF PASS.
+The four planted faults are caught in the same run: the start-up device's gate on the wrong net fails bias_startup, the reset hold released one period early fails logic_bench, C2 drawn at twice its value fails model_c2 (the model's block run measures C2), and a via left out of one Cint unit fails the LVS of sr_integrator. signoff/keisrmod.toml ends SIGNOFF OPEN, with x1_peak_tt the only failing item, and signoff/sr_integrator.toml ends SIGNOFF PASS.
 
-The ones density at tt and +0.3 V reads 0.6114 on the extracted core, against 0.6251 on the schematic. The cause is in the simulation, not the circuit: at the rising clock edge of period 287 ngspice stepped across the clock ramp in one 1 ns step, two flip-flops of the control logic changed state with clean inputs, and the false reset held DOUT low and shorted both integrators for five periods. In a longer run of the same deck every 8-period block outside that event holds 5 ones, and with extra time marks kept at every edge the density came to 0.6251 (doc/design_notes.rst). The vg peak of 58 mV at tt is that event's transient; outside it the peak is 38 mV. The bench fix is not applied yet and is listed in `signoff/pending`.
+The model and the transistors agree on the density within 0.0002 at every corner, and on the x2 peak within 0.2% at tt and 13% at ff. The model's x1 peaks (0.334 V at tt, 0.237 V at ss, 0.403 V at ff) sit below the transistors' (0.385, 0.348 and 0.510 V), because the model leaves out the charge that the switches inject at the phase edges. doc/datasheet.rst gives the comparison and the coefficients that the model measured.
 
-CI took 31.9 minutes, against an aim of 30. Two more runs of `.ci/run` on fresh clones, of commit 6d6ca3a (documents, the pending list and a plot target changed) and of commit e55904b (documents and the pending list), gave the same figures in 33.8 minutes, while two other simulations shared the machine, and in 25.0 minutes on an otherwise idle machine. The longest runs were the modulator (four runs of up to 24.4 minutes each, with the extracted core) and the trim bench (20 samples of up to 5.2 minutes each). The held-phase benches took up to 2.6 minutes a run, and every other bench less than 2.5 minutes.
+CI took 27.9 minutes, against an aim of 30, while a 200-seed mismatch run shared the machine at the lowest priority. The longest runs were the four modulator runs on the extracted core (18 to 19.5 minutes each, all at once), the model at each corner (3.6 to 3.8 minutes), the 20 trim samples (about 2.5 minutes each) and the stock flow (2 minutes). Earlier clean-clone runs, before the model and the logic flow were added and before the modulator's time marks were fixed, took 25.0 to 33.8 minutes.
 
 ## The drawn core
 
@@ -75,15 +84,25 @@ The devices come from the PDK's Magic generators (layout/devices.tcl and one dev
 
 Every block's benches were also run once outside CI at five crossings of process, supply, temperature and passives, and the modulator at slow, 85 C and 1.62 V (`make crossings`, record in crossings/record.md). Every block worked except the first integrator's held-phase bench at the two slow, cold crossings, whose operating point does not converge there. doc/design_notes.rst gives the table and the cause.
 
-## Not built yet
+## The behavioural model
 
-The behavioural model, the tester's trim procedure on the model, the logic bench and flow, and the datasheet do not exist yet. Until the model exists, the SNDR, stability and agreement rows cannot be judged. The trim search on transistors predicts the zero from the offsets at codes 0 and +16, measures the two codes around it and keeps the better one, then confirms it at the four supply and temperature ends in the same ngspice session. `signoff/pending` lists each of these, and every unmet row, with its reason.
+model/keisrmod_model.py is the loop in the time domain, 512 steps a clock period, with numba. It carries the input and DAC resistors with their switches and the phase widths and dead times of the phase generator, so a phase-width error or an edge asymmetry of the DAC moves the density as it does on silicon. opamp1 is one pole at its measured unity-gain frequency in the integrator, with its DC gain and its input pair's tanh compression. Integrator 2 has its finite gain, and each integrator is clipped at the swing measured at that corner. The comparator has its offset and hysteresis, and the circuit noise of the held-phase .noise runs is shaped (white plus flicker) into an input sequence with a fixed seed.
+
+The model bench (`model`, run by `build/venv/bin/python model/run.py`) first makes the block runs in model/blocks.py, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn core enters as extracted: the resistors, Cint and the op-amp offset with the reset closed, opamp1's loop gain and the noise in each held phase, the phase generator's widths, R2, C2, opamp2's gain and both swings, the summing resistors and the comparator's trip points. It then prints the coefficients it measured and every figure, and writes the spectrum, SNDR and density curves that the datasheet draws. It takes about 4 minutes a corner. No value is typed in from an earlier run.
+
+## Trimming
+
+The trim bench runs, for every mismatch sample, one ngspice session on the extracted core. It measures the offset at code 0 and the step at code +16 with the DC offset bench, hands both to the tester's search on the model (model/tester_trim.py), and confirms the code that the search chose at 27 C and 1.8 V and at the four supply and temperature ends. The search is the one a tester runs: inputs at common mode, the bit stream averaged over a sinc2 window of two 8,192-period boxcars, the sign from code 0, five bits from the top, and the better of the last code and the next. `make mismatch` runs the trim bench and opamp1_gain over 200 fixed seeds and writes mismatch/record.md (generated by scripts/mismatch_record.py, failures included). The record of commit 269afc9 (the trim bench, the model's search and opamp1 unchanged since) holds 200 complete samples of each. The offset at code 0 has a mean of 0.58 mV and a sigma of 1.66 mV (-3.04 to 4.63 mV). After trim every sample is within 1.0 mV, and 199 of 200 are within the 0.5 mV stretch; the worst, sample 111, reads 0.589 mV at -20 C and 1.62 V, because its step at code -4 is not four times the step measured at code +16, which the search assumes. The first op-amp's DC gain is at least 105.0 dB on every sample at both temperature ends.
+
+## Control logic
+
+rtl/keisrmod_ctrl.sv is checked by a self-checking Icarus testbench against a reference model of its behaviour (benches/logic/keisrmod_ctrl_tb.sv, with EN dropped and raised five times close to clock edges) and by a reset test that counts unknown outputs (benches/logic/keisrmod_ctrl_reset_tb.sv). `make flow` runs the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) with slow and fast corners, and times each corner alone with a 5% derate (flow/sta.tcl). Both are command benches of the sign-off.
 
 ## Setting up
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys with read_slang, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), and `signoff`, the project's sign-off tool, which judges every figure against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys with read_slang, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow by default), and `signoff`, the project's sign-off tool, which judges every figure against the locked limits. The model's packages (numpy, scipy, numba, matplotlib, pinned in requirements.txt) are installed into build/venv by `make test`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Build the control logic and the drawn core, then run the modulator at the typical corner and print its ones density and power (about 24 minutes, with the extracted core):
+Build the control logic and the drawn core, then run the modulator at the typical corner and print its ones density and power (about 12 minutes, with the extracted core):
 
 ```
 make && signoff sim signoff/keisrmod.toml modulator --corner tt --at vin=0.3
@@ -95,7 +114,7 @@ Run the tests (the first run makes build/venv with the pinned packages of requir
 make test
 ```
 
-CI (`.ci/run`) installs what it uses, builds the control logic and the layout from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make crossings` and `make plots` are one-off runs outside CI.
+CI (`.ci/run`) installs what it uses, builds the control logic and the layout from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make crossings`, `make mismatch`, `make flow`, `make plots` and `make datasheet` are one-off runs outside CI.
 
 ## Layout of the repository
 
@@ -107,11 +126,16 @@ CI (`.ci/run`) installs what it uses, builds the control logic and the layout fr
 | scripts/cells_netlist.py | writes the control logic's cell-level SPICE from Yosys's JSON, with the kit's port order |
 | scripts/noise_total.py | input noise from the held-phase .noise runs |
 | scripts/loop_margin.py | phase margin and unity-gain frequency from the loop benches' data |
-| benches/ | ngspice decks, one a bench |
+| scripts/mismatch_record.py | the mismatch record from a 200-seed run |
+| scripts/datasheet_plots.py | the datasheet's curves from a sign-off run |
+| model/ | the behavioural model, its block runs and decks, and the tester's trim search |
+| flow/ | the stock-flow configuration, constraints and timing script of the control logic |
+| mismatch/ | the mismatch record and its per-sample offsets |
+| benches/ | ngspice decks, one a bench, and the logic testbenches in benches/logic/ |
 | signoff/ | the locked limits, the project's two configurations and the pending list |
 | crossings/ | the crossed-corner configuration, its script and its record |
 | tests/ | pytest cases, their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design notes, the design-review table and the layout picture |
+| doc/ | the datasheet with its curves, design notes, the design-review table and the layout picture |
 
 ## Ports
 
