@@ -282,9 +282,8 @@ Behavioural model and trim
   over the 0.5 mV stretch limit, where its code-0 offset (2.065 mV) and step
   (0.464 mV at code +16) predict 0.21 mV at code -4. Cause: the model takes
   the step as linear, and with mismatch the units that make code 4 are not a
-  quarter of those that make code 16. A tester reading the bit stream at each
-  code sees the real step, so the part would trim better than this record.
-  No fix is applied, since every sample meets the 1.0 mV row. Measuring the
+  quarter of those that make code 16, while a tester reading the bit stream
+  at each code sees the real step of that code. No fix is applied, since every sample meets the 1.0 mV row. Measuring the
   step with the chosen code's own bits would remove the error at the cost of
   one more transient a sample.
 
