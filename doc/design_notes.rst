@@ -338,6 +338,16 @@ first integrator extracted.
   Cint, tried to condition the .op, broke convergence at the locked ss corner
   and put a false common-mode crossing at 3 kHz, so it was dropped. The two
   crossings stand in signoff/pending.
+- Two more tries at those crossings, kept out of the benches. Hints taken
+  from an 80 us start-up from EN low (servo held at zero by .ic, then
+  ``alterparam`` and ``reset`` to load them) gave a DC point at tt, 27 C and
+  in phi2 at the first crossing, but not in phi1 there nor at the second.
+  Whether the .op converged from such hints depended on their sixth digit,
+  and a repeated .op in one session gave another answer. Hints on all 57
+  named nodes of the integrator converged at the first crossing in six of six
+  tries and at the second in none. An .op right after a transient does not
+  start from its end state, because ngspice clears the solution before each
+  analysis.
 - At X3 the trim DAC's V-to-I loop has only 14 dB of gain, because its input
   device sits at the edge of saturation (Vds 0.115 V against Vdsat 0.098 V)
   at 1.62 V with low resistors. The step drift is still 1.57%.
