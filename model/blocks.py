@@ -563,8 +563,7 @@ def held_phases(workdir, loop, noise, figures):
         phi1, gain = spectra[1]
         phi2 = spectra[2][0]
         found["noise_uvrms"] = noise_total.input_noise(phi1, phi2, gain, *NOISE_BAND) * 1e6
-        frequency = np.array([row[0] for row in phi1])
-        density = np.array([2 * (s1 * s1 + s2 * s2) / g ** 2 for (_, s1), (_, s2), (_, g) in zip(phi1, phi2, gain)])
+        frequency, density = np.array(noise_total.input_density(phi1, phi2, gain)).T
     except (loop_margin.LoopDataError, noise_total.NoiseDataError) as error:
         raise BlockRunError(str(error)) from None
     found["noise_white_v2_hz"], found["noise_corner_hz"] = fit_flicker(frequency, density)

@@ -127,9 +127,9 @@ def plot_noise(spec, out, label):
         phi1 = noise_total.read_spectrum(folder / "noise_phi1.dat")
         phi2 = noise_total.read_spectrum(folder / "noise_phi2.dat")
         gain = noise_total.read_spectrum(folder / "gain_phi1.dat")
-        freq = [row[0] for row in phi1]
-        density = [math.sqrt(2 * (a[1] ** 2 + b[1] ** 2)) / noise_total.interpolate(gain, a[0]) * 1e9
-                   for a, b in zip(phi1, phi2)]
+        rows = noise_total.input_density(phi1, phi2, gain)
+        freq = [row[0] for row in rows]
+        density = [math.sqrt(row[1]) * 1e9 for row in rows]
         corner = folder.name.split("_")[0]
         axes.loglog(freq, density, linewidth=0.9, color=COLOURS.get(corner, "k"),
                     linestyle="-" if run_temperature(folder) > 27 else "--",

@@ -51,6 +51,20 @@ def interpolate(rows, frequency):
     raise NoiseDataError(f"no gain at {frequency:g} Hz")
 
 
+def input_density(phi1, phi2, gain):
+    """Rows of (frequency, S_in) with S_in = 2 (S_phi1 + S_phi2) / |H_phi1|^2, in V^2/Hz."""
+    frequencies = [row[0] for row in phi1]
+    if [row[0] for row in phi2] != frequencies:
+        raise NoiseDataError("the phi2 spectrum is not on the frequency grid of phi1")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise NoiseDataError("frequencies do not rise")
+    density = []
+    for (frequency, s1), (_, s2) in zip(phi1, phi2):
+        h = interpolate(gain, frequency)
+        density.append((frequency, 2 * (s1 * s1 + s2 * s2) / (h * h)))
+    return density
+
+
 def input_noise(phi1, phi2, gain, low, high):
     """rms input noise over [low, high] from S_in = 2 (S_phi1 + S_phi2) / |H_phi1|^2.
 
@@ -58,17 +72,9 @@ def input_noise(phi1, phi2, gain, low, high):
     The factor 2 weights each switched resistor by its 50% duty and accounts
     for the signal reaching the integrator in phi1 alone.
     """
-    frequencies = [row[0] for row in phi1]
-    if [row[0] for row in phi2] != frequencies:
-        raise NoiseDataError("the phi2 spectrum is not on the frequency grid of phi1")
-    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
-        raise NoiseDataError("frequencies do not rise")
-    if frequencies[0] > low * 1.001 or frequencies[-1] < high * 0.999:
-        raise NoiseDataError(f"the spectra cover {frequencies[0]:g} to {frequencies[-1]:g} Hz, not {low:g} to {high:g} Hz")
-    density = []
-    for (frequency, s1), (_, s2) in zip(phi1, phi2):
-        h = interpolate(gain, frequency)
-        density.append((frequency, 2 * (s1 * s1 + s2 * s2) / (h * h)))
+    density = input_density(phi1, phi2, gain)
+    if density[0][0] > low * 1.001 or density[-1][0] < high * 0.999:
+        raise NoiseDataError(f"the spectra cover {density[0][0]:g} to {density[-1][0]:g} Hz, not {low:g} to {high:g} Hz")
     power = 0.0
     for (f0, d0), (f1, d1) in zip(density, density[1:]):
         a, b = max(f0, low), min(f1, high)
