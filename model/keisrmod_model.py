@@ -10,6 +10,7 @@ BAND = 200.0
 FULL_SCALE = 1.2                  # differential sine amplitude of 0 dBFS
 SOURCE_OHM = 10e3                 # sensor source, a side
 STEPS = 512                       # time steps a clock period
+SIGNAL_BIN = 37                   # coherent sine bin of 65,536 periods, 57.8 Hz
 
 
 # LOOP PARAMETERS
@@ -112,14 +113,12 @@ def _overlap(start, width):
 
 def phase_shares(loop):
     """Input, DAC-one and DAC-zero conduction shares of each step of a period."""
-    phi1 = _overlap(loop.phi1_start_s, loop.phi1_width_s)
-    dac1 = _overlap(loop.dac_start_s, loop.dac1_width_s)
-    dac0 = _overlap(loop.dac_start_s, loop.dac0_width_s)
+    input_start, dac_start = loop.phi1_start_s, loop.dac_start_s
     if loop.swap_phases:
-        phi1 = _overlap(loop.dac_start_s, loop.phi1_width_s)
-        dac1 = _overlap(loop.phi1_start_s, loop.dac1_width_s)
-        dac0 = _overlap(loop.phi1_start_s, loop.dac0_width_s)
-    return phi1, dac1, dac0
+        input_start, dac_start = dac_start, input_start
+    return (_overlap(input_start, loop.phi1_width_s),
+            _overlap(dac_start, loop.dac1_width_s),
+            _overlap(dac_start, loop.dac0_width_s))
 
 
 # NOISE
@@ -175,9 +174,9 @@ def _run(vin, noise, phi1, dac1, dac0, rin, rdac1, rdac0, cint, a1, wt, vlin, vo
             u += dt * current / cint
 
             # opamp1: one pole with the pair's tanh compression, backward Euler in x1
-            drive = error - vos1
-            slope = 1.0 - math.tanh(drive / vlin) ** 2
-            g0 = vlin * math.tanh(drive / vlin)
+            compressed = math.tanh((error - vos1) / vlin)
+            slope = 1.0 - compressed ** 2
+            g0 = vlin * compressed
             x1 = (x1 + dt * wt * (g0 + slope * (u - error))) / (1.0 + dt * wt * (slope + 1.0 / a1))
             if x1 > x1max:
                 x1 = x1max
@@ -229,20 +228,25 @@ def dc_peaks(loop, vin, seed=1):
     return x1_peak, x2_peak
 
 
+def windowed_power(bits):
+    """Power spectrum of a bit stream as +-1, Blackman-Harris window, and the
+    power that a 0 dBFS sine puts in its peak bin."""
+    stream = 2.0 * bits - 1.0
+    window = blackmanharris(len(stream), sym=False)
+    return np.abs(np.fft.rfft(stream * window)) ** 2, (window.sum() / 2) ** 2
+
+
 def spectrum_sndr(bits, signal_bin):
     """SNDR and in-band noise power of a bit stream, Blackman-Harris window."""
-    stream = 2.0 * bits - 1.0
-    count = len(stream)
-    window = blackmanharris(count, sym=False)
-    power = np.abs(np.fft.rfft(stream * window)) ** 2
-    band = int(BAND * PERIOD * count)
+    power, _ = windowed_power(bits)
+    band = int(BAND * PERIOD * len(bits))
     lobe = 4
     signal = power[signal_bin - lobe:signal_bin + lobe + 1].sum()
     noise = power[lobe:band + 1].sum() - signal
     return 10 * math.log10(signal / noise), noise
 
 
-def sine_run(loop, amplitude, periods=65536, signal_bin=37, settle=1024, seed=1):
+def sine_run(loop, amplitude, periods=65536, signal_bin=SIGNAL_BIN, settle=1024, seed=1):
     """Bits for a sine of the given differential amplitude, coherent on signal_bin."""
     k = np.arange(settle + periods)
     vin = amplitude * np.sin(2 * math.pi * signal_bin * k / periods)
@@ -250,12 +254,12 @@ def sine_run(loop, amplitude, periods=65536, signal_bin=37, settle=1024, seed=1)
     return bits[settle:]
 
 
-def sndr_db(loop, amplitude=FULL_SCALE / 2, periods=65536, signal_bin=37, seed=1):
+def sndr_db(loop, amplitude=FULL_SCALE / 2, periods=65536, signal_bin=SIGNAL_BIN, seed=1):
     bits = sine_run(loop, amplitude, periods, signal_bin, seed=seed)
     return spectrum_sndr(bits, signal_bin)[0]
 
 
-def dynamic_range_db(loop, periods=65536, signal_bin=37, seed=1, small=FULL_SCALE * 1e-3):
+def dynamic_range_db(loop, periods=65536, signal_bin=SIGNAL_BIN, seed=1, small=FULL_SCALE * 1e-3):
     """Full-scale sine power over the in-band noise of a small-signal run."""
     bits = sine_run(loop, small, periods, signal_bin, seed=seed)
     sndr_small, _ = spectrum_sndr(bits, signal_bin)

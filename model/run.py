@@ -23,14 +23,11 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
-def curves(loop, folder):
-    """Spectrum, SNDR against amplitude and density against DC input."""
-    bits = model.sine_run(loop, model.FULL_SCALE / 2)
-    stream = 2.0 * bits - 1.0
-    window = model.blackmanharris(len(stream), sym=False)
-    power = np.abs(np.fft.rfft(stream * window)) ** 2
-    full_scale = (window.sum() / 2) ** 2      # a 0 dBFS sine's peak bin
-    freq = np.fft.rfftfreq(len(stream), model.PERIOD)
+def curves(loop, folder, bits):
+    """Spectrum of the -6 dBFS bits, SNDR against amplitude and density
+    against DC input."""
+    power, full_scale = model.windowed_power(bits)
+    freq = np.fft.rfftfreq(len(bits), model.PERIOD)
     keep = freq <= 2 * model.BAND
     rows = [(f"{f:.4f}", f"{10 * math.log10(p / full_scale + 1e-30):.2f}")
             for f, p in zip(freq[keep], power[keep])]
@@ -60,6 +57,7 @@ def main():
 
     # FIGURES
     x1_peak, x2_peak = model.dc_peaks(loop, 0.3)
+    sine_bits = model.sine_run(loop, model.FULL_SCALE / 2)
     stable = model.stable_input_v(loop)
     stable_low_rc = model.stable_input_v(model.low_rc(loop))
     figures = {
@@ -71,13 +69,13 @@ def main():
         "ones_density": model.ones_density(loop, 0.3),
         "x1_peak_v": x1_peak,
         "x2_peak_v": x2_peak,
-        "sndr_db": model.sndr_db(loop),
+        "sndr_db": model.spectrum_sndr(sine_bits, model.SIGNAL_BIN)[0],
         "dr_db": model.dynamic_range_db(loop),
         "stable_input_nominal_rc_v": stable,
         "stable_input_low_rc_v": stable_low_rc,
         "stable_input_v": min(stable, stable_low_rc),
     }
-    curves(loop, folder)
+    curves(loop, folder, sine_bits)
     for name, value in figures.items():
         if not math.isfinite(value):
             raise SystemExit(f"model: {name} is {value}")

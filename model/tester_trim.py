@@ -1,4 +1,5 @@
 import argparse
+import functools
 import math
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ WINDOW = 8192                     # each boxcar of the sinc2 window, periods
 SETTLE = 256
 
 
+@functools.lru_cache(maxsize=None)
 def sinc2_weights(length):
     """Triangular weights of two cascaded boxcars of the given length."""
     box = np.ones(length)
