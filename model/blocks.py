@@ -216,6 +216,15 @@ def plateau(time, value, start, stop, tolerance):
     return float(np.mean(value[window]))
 
 
+def clipped_swing(time, value, positive, negative, where):
+    """Smaller of the two clipping plateaus, each over its (start, stop) window."""
+    high = plateau(time, value, *positive, 0.01)
+    low = plateau(time, value, *negative, 0.01)
+    if high <= 0 or low >= 0:
+        raise BlockRunError(f"{where}: clipped at {high:.4g} and {low:.4g} V")
+    return min(high, -low)
+
+
 def trip_points(inputs, decisions):
     """Inputs at which a ramp up and then down flips the decisions, each midway between two samples.
 
@@ -388,11 +397,7 @@ def integrator1_tran(workdir, corner):
     vectors = read_raw(Path(workdir) / "integrator1_tran.raw")
     time, x1, current = vectors["time"], vectors["x1"], vectors["current"]
     figures = {"cint_f": capacitance(time, current, x1, 3e-6, 23e-6)}
-    positive = plateau(time, x1, 140e-6, 150e-6, 0.01)
-    negative = plateau(time, x1, 290e-6, 300e-6, 0.01)
-    if positive <= 0 or negative >= 0:
-        raise BlockRunError(f"integrator1_tran: x1 clipped at {positive:.4g} and {negative:.4g} V")
-    figures["x1_swing_v"] = min(positive, -negative)
+    figures["x1_swing_v"] = clipped_swing(time, x1, (140e-6, 150e-6), (290e-6, 300e-6), "integrator1_tran: x1")
     return figures
 
 
@@ -459,11 +464,7 @@ def integrator2(workdir, printed, corner):
     vectors = read_raw(Path(workdir) / "integrator2.raw")
     time, x2, current = vectors["time"], vectors["x2"], vectors["current"]
     figures["c2_f"] = capacitance(time, current, x2, 3e-6, 28e-6)
-    positive = plateau(time, x2, 420e-6, 430e-6, 0.01)
-    negative = plateau(time, x2, 920e-6, 930e-6, 0.01)
-    if positive <= 0 or negative >= 0:
-        raise BlockRunError(f"{where}: x2 clipped at {positive:.4g} and {negative:.4g} V")
-    figures["x2_swing_v"] = min(positive, -negative)
+    figures["x2_swing_v"] = clipped_swing(time, x2, (420e-6, 430e-6), (920e-6, 930e-6), f"{where}: x2")
     return figures
 
 

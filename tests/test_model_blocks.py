@@ -272,3 +272,13 @@ def test_main_prints_no_figure_without_a_run_folder(monkeypatch, capsys):
     out, err = capsys.readouterr()
     assert out == ""
     assert "SIGNOFF_DIR" in err
+
+
+def test_clipped_swing_takes_the_smaller_plateau_in_both_orders():
+    time = np.linspace(0, 100e-6, 1001)
+    for high, low in ((1.7, -1.6), (1.6, -1.7)):
+        value = np.where(time < 50e-6, high, low)
+        swing = blocks.clipped_swing(time, value, (30e-6, 40e-6), (80e-6, 90e-6), "test")
+        assert swing == pytest.approx(1.6)
+    with pytest.raises(blocks.BlockRunError, match="clipped at"):
+        blocks.clipped_swing(time, np.full_like(time, 1.0), (30e-6, 40e-6), (80e-6, 90e-6), "test")
