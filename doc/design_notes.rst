@@ -278,6 +278,11 @@ Behavioural model and trim
   current plot before the load, and no confirmation runs while it is there.
 - ngspice's ``shell`` does not pass quotes or a second command after a
   semicolon intact. The model is called with plain arguments only.
+- With C2 drawn at twice its value, the block run of the second integrator
+  failed at ff instead of reading a low c2, because x2 ramped at half the
+  rate and had not clipped when its 300 us hold of each polarity ended, so
+  no swing plateau was found. Fix: each polarity is held until 430 and
+  930 us, long enough for x2 to clip with twice the design R2*C2.
 - In the 200-seed mismatch record, sample 111 read 0.589 mV after trim,
   over the 0.5 mV stretch limit, where its code-0 offset (2.065 mV) and step
   (0.464 mV at code +16) predict 0.21 mV at code -4. Cause: the model takes
