@@ -39,7 +39,11 @@ foreach phase 1 2
       set held = "$&ok"
     end
   end
-  print out_cm_v out_diff_v servo_mv vg_error_mv rail_margin_v
+  if $held = 1
+    print out_cm_v out_diff_v servo_mv vg_error_mv rail_margin_v
+  else
+    echo last point tried in phi$phase: rail margin $&rail_margin_v V, servo $&servo_mv mV, virtual-ground error $&vg_error_mv mV
+  end
 
   noise v(x1p, x1n) vip dec 20 0.4 250
   setplot previous

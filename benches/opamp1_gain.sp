@@ -1,5 +1,5 @@
 opamp1 DC gain in its integrator, differential servo
-.param vmid={vdd/2}
+.include ../cells/integrator2.spice
 
 * OP-AMP
 xdut vgp vgn outp outn outp outn trimp trimn ibop1 vdd 0 opamp1
@@ -18,32 +18,10 @@ cwcmd xdut.cmd 0 5f
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 xbias vdd ibop1 ibop2 ibtrim vdd 0 bias
-xd2 ibop2 ibop2 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdt ibtrim ibtrim 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* INTEGRATING CAPACITORS
-xcip1 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip2 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip3 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip4 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip5 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip6 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip7 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip8 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin1 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin2 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin3 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin4 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin5 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin6 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin7 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin8 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
+* INTEGRATOR NETWORK, HELD PHASE
+.include integrator1_network.spice
 
-* INPUT AND DAC RESISTORS, HELD PHASE
-xrip vgp inrp 0 sky130_fd_pr__res_high_po_0p35 l=1004
-xrdp vgp dacp 0 sky130_fd_pr__res_high_po_0p35 l=1004
-xrin vgn inrn 0 sky130_fd_pr__res_high_po_0p35 l=1004
-xrdn vgn dacn 0 sky130_fd_pr__res_high_po_0p35 l=1004
 * differential servo on the input sources, bench only, bounded to
 * servo_limit so that the .op cannot settle on a runaway point
 .param servo_limit=40m
@@ -55,20 +33,9 @@ rservo servo 0 1g
 cservo servo 0 1
 vdacp dacp 0 {vcm} ac 0.5
 vdacn dacn 0 {vcm} ac 0.5 180
-* wire and switch estimate
-cvgp vgp 0 0.5p
-cvgn vgn 0 0.5p
 
-* OUTPUT LOADS
-xrsp outp sum 0 sky130_fd_pr__res_high_po_0p35 l=2118
-xrsn outn sum 0 sky130_fd_pr__res_high_po_0p35 l=2118
-xr2p outp vg2 0 sky130_fd_pr__res_high_po_0p35 l=6686
-xr2n outn vg2 0 sky130_fd_pr__res_high_po_0p35 l=6686
-vsum sum 0 {vmid}
-vvg2 vg2 0 {vmid}
-* wire estimate
-coutp outp 0 0.2p
-coutn outn 0 0.2p
+* NEXT STAGES
+.include integrator1_loads.spice
 
 .control
 set num_threads=1

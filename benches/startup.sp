@@ -1,4 +1,5 @@
 bias start-up after a slow supply ramp and enable toggles
+.include ../cells/integrator2.spice
 .param ramp=10m
 
 * SUPPLY AND ENABLE
@@ -9,8 +10,6 @@ cen en 0 5f
 
 * BIAS AND ITS LOADS
 xbias en ibop1 ibop2 ibtrim vdd 0 bias
-xd2 ibop2 ibop2 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdt ibtrim ibtrim 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdut vgp vgn outp outn outp outn trimp trimn ibop1 vdd 0 opamp1
 
 * WIRE ESTIMATES OF THE OP-AMP SCHEMATIC
@@ -24,48 +23,15 @@ cwtail xdut.tail 0 5f
 cwncm xdut.ncm 0 5f
 cwcmd xdut.cmd 0 5f
 
-* INTEGRATING CAPACITORS
-xcip1 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip2 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip3 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip4 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip5 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip6 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip7 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcip8 vgp outn sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin1 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin2 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin3 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin4 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin5 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin6 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin7 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-xcin8 vgn outp sky130_fd_pr__cap_mim_m3_1 w=39 l=39.1
-
-* INPUT AND DAC RESISTORS, HELD PHASE
-xrip vgp inrp 0 sky130_fd_pr__res_high_po_0p35 l=1004
-xrdp vgp dacp 0 sky130_fd_pr__res_high_po_0p35 l=1004
-xrin vgn inrn 0 sky130_fd_pr__res_high_po_0p35 l=1004
-xrdn vgn dacn 0 sky130_fd_pr__res_high_po_0p35 l=1004
+* INTEGRATOR NETWORK, HELD PHASE
+.include integrator1_network.spice
 vinp inrp 0 {vcm}
 vinn inrn 0 {vcm}
 vdacp dacp 0 {vcm}
 vdacn dacn 0 {vcm}
-* wire and switch estimate
-cvgp vgp 0 0.5p
-cvgn vgn 0 0.5p
 
-* OUTPUT LOADS
-xrsp outp sum 0 sky130_fd_pr__res_high_po_0p35 l=2118
-xrsn outn sum 0 sky130_fd_pr__res_high_po_0p35 l=2118
-xr2p outp vg2 0 sky130_fd_pr__res_high_po_0p35 l=6686
-xr2n outn vg2 0 sky130_fd_pr__res_high_po_0p35 l=6686
-rmid1 vdd sum 100k
-rmid2 sum 0 100k
-rvg2 vg2 sum 1k
-* wire estimate
-coutp outp 0 0.2p
-coutn outn 0 0.2p
+* NEXT STAGES
+.include integrator1_loads.spice
 
 .save v(vdd) v(en) @m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xms.msky130_fd_pr__pfet_01v8[id] @m.xbias.xms2.msky130_fd_pr__pfet_01v8[id] @m.xbias.xdn3.msky130_fd_pr__nfet_01v8[id]
 .tran 2u 13.5m 0 20u

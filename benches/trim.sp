@@ -105,11 +105,11 @@ if (slope_ratio lt 0.8) | (slope_ratio gt 1.2)
 end
 
 * TESTER'S SEARCH ON THE MODEL
-* The model runs the production search on the bit stream with this sample's
-* offset and step, and returns the chosen code with its bits. A search that
-* fails writes no file, and a failed load leaves the current plot, with its
-* placeholder code, in place, so nothing is confirmed.
-echo "$&offset_code0_mv $&lsb_mv" > trim_record.txt
+* The model runs the production search on the bit stream of a loop with this
+* sample's c1 (the slope), offset and step, and returns the chosen code with
+* its bits. A search that fails writes no file, and a failed load leaves the
+* current plot, with its placeholder code, in place, so nothing is confirmed.
+echo "$&offset_code0_mv $&lsb_mv $&slope" > trim_record.txt
 shell $ROOT/build/venv/bin/python $ROOT/model/tester_trim.py trim_record.txt trim_code.raw
 let code = 99
 load trim_code.raw

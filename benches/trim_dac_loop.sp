@@ -51,10 +51,29 @@ vprobe fbin fbout dc 0 ac 1
 
 .control
 set num_threads=1
+
+* OPERATING POINT
+* The loop is closed at DC through the probe, so R_T's top must sit on the
+* quarter tap and the follower's gate inside the supply. Otherwise no loop
+* data is written.
+op
+let tap_error_mv = 1000*abs(v(fbout) - v(xtrim.tap1))
+let gate_margin_v = min(v(xtrim.gate), v(vdd) - v(xtrim.gate))
+let ok = (tap_error_mv lt 10)*(gate_margin_v gt 0.1)
+set held = "$&ok"
+if $held = 1
+  print tap_error_mv gate_margin_v
+else
+  echo operating point rejected: R_T's top $&tap_error_mv mV off the tap, follower gate $&gate_margin_v V from a rail
+end
+
+* LOOP GAIN
 ac dec 40 10 1g
 let loop = -v(fbout)/v(fbin)
-let dc_loop_db = db(loop[0])
-print dc_loop_db
-wrdata loop.dat loop
+if $held = 1
+  let dc_loop_db = db(loop[0])
+  print dc_loop_db
+  wrdata loop.dat loop
+end
 .endc
 .end

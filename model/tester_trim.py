@@ -74,14 +74,22 @@ def search(loop, offset0_v, lsb_v, seed=1):
 
 
 def read_record(path):
-    """offset at code 0 and step, in mV, from the DC bench's one-line record."""
+    """Offset at code 0 and step, in mV, and c1 from the slope check, from
+    the DC bench's one-line record."""
     text = Path(path).read_text().split()
-    if len(text) != 2:
-        raise ValueError(f"{path}: expected 'offset_mv lsb_mv', got {' '.join(text)!r}")
-    offset_mv, lsb_mv = (float(word) for word in text)
-    if not (math.isfinite(offset_mv) and math.isfinite(lsb_mv)) or lsb_mv == 0:
-        raise ValueError(f"{path}: unusable record {offset_mv} {lsb_mv}")
-    return offset_mv * 1e-3, lsb_mv * 1e-3
+    if len(text) != 3:
+        raise ValueError(f"{path}: expected 'offset_mv lsb_mv c1', got {' '.join(text)!r}")
+    offset_mv, lsb_mv, c1 = (float(word) for word in text)
+    if not all(math.isfinite(value) for value in (offset_mv, lsb_mv, c1)) or lsb_mv == 0 or c1 <= 0:
+        raise ValueError(f"{path}: unusable record {offset_mv} {lsb_mv} {c1}")
+    return offset_mv * 1e-3, lsb_mv * 1e-3, c1
+
+
+def sample_loop(c1):
+    """The loop that the search runs on: the plan's loop with the sample's own
+    c1. Block runs are not repeated for each sample, so the other
+    coefficients keep their design values."""
+    return model.ideal_loop(c1=c1)
 
 
 def write_raw(path, values):
@@ -97,12 +105,12 @@ def write_raw(path, values):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", help="offset at code 0 and step, mV, from the DC bench")
+    parser.add_argument("record", help="offset at code 0 and step in mV, and c1, from the DC bench")
     parser.add_argument("output", help="rawfile with the chosen code and its bits")
     args = parser.parse_args()
 
-    offset0, lsb = read_record(args.record)
-    code, readings = search(model.ideal_loop(), offset0, lsb)
+    offset0, lsb, c1 = read_record(args.record)
+    code, readings = search(sample_loop(c1), offset0, lsb)
     for trial, reading in sorted(readings.items()):
         print(f"code {trial:+3d}: {reading * 1e3:+.4f} mV")
     values = {"code": code, "residual_mv": readings[code] * 1e3}

@@ -43,15 +43,29 @@ def test_offset_beyond_range_fails(loop):
 
 # RECORDS
 def test_record_read_in_volts():
-    offset, lsb = tester_trim.read_record(CASES / "record_low.txt")
+    offset, lsb, c1 = tester_trim.read_record(CASES / "record_low.txt")
     assert offset == pytest.approx(-0.92e-3)
     assert lsb == pytest.approx(0.4e-3)
+    assert c1 == pytest.approx(0.185)
 
 
-@pytest.mark.parametrize("name", ["record_garbled.txt", "record_short.txt", "record_missing.txt"])
+@pytest.mark.parametrize("name", ["record_garbled.txt", "record_short.txt", "record_missing.txt",
+                                  "record_two.txt", "record_c1_negative.txt"])
 def test_bad_record_fails(name):
     with pytest.raises((ValueError, FileNotFoundError)):
         tester_trim.read_record(CASES / name)
+
+
+# SAMPLE LOOP
+@pytest.mark.parametrize("c1", [0.15, 0.26])
+def test_sample_loop_takes_c1(c1):
+    assert tester_trim.sample_loop(c1).c1 == pytest.approx(c1, rel=1e-9)
+
+
+def test_search_on_low_c1():
+    chosen, readings = tester_trim.search(tester_trim.sample_loop(0.15), 2.3 * LSB, LSB)
+    assert chosen == -2
+    assert abs(readings[chosen]) <= LSB / 2 + 1e-5
 
 
 # CODE BITS
