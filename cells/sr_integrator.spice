@@ -96,12 +96,26 @@ xcib6 vgn x1p sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
 xcib7 vgn x1p sky130_fd_pr__cap_mim_m3_1 w=38.9 l=38.9
 
 * RESET
+* The two virtual grounds are shorted together, and so are the two outputs, so
+* the resistors hold the input common mode at 0.6 V and the common-mode loop
+* sets the output's. A reset from each virtual ground to its output put the
+* op-amp in unity gain with its input common mode equal to its output's, and
+* from a start near VDD the input pair cut off and both outputs stayed there.
 xmrbn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset inverter
 xmrbp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrsan vgp rst x1n vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrsap vgp rstb x1n vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrsbn vgn rst x1p vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrsbp vgn rstb x1p vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrgn vgn rst vgp vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrgp vgn rstb vgp vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmron x1p rst x1n vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrop x1p rstb x1n vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ANTENNA DIODES
+* The trim lines run long on met3 to the trim DAC's small steering gates
+xdant0 vss trim0 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+xdant1 vss trim1 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+xdant2 vss trim2 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+xdant3 vss trim3 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+xdant4 vss trim4 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+xdant5 vss trim5 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
 
 * OP-AMP AND TRIM
 xop vgp vgn x1p x1n odp odn trimp trimn ibop1 vdd vss opamp1

@@ -44,7 +44,8 @@ OPAMP_TOP = -16.0
 
 PHASES = ("p1", "p1b", "p2", "p2b", "p2b1", "p2b1b", "p2b0", "p2b0b", "rst", "rstb")
 
-# Device, left terminal, gate, right terminal. Every virtual-ground terminal is on the right.
+# Device, left terminal, gate, right terminal. Every virtual-ground terminal is on the right,
+# except where the reset shorts the two.
 SWITCHES = [
     ("nswitch", "ip", "p1", "vgp"),      # msipn
     ("pswitch", "ip", "p1b", "vgp"),     # msipp
@@ -62,13 +63,23 @@ SWITCHES = [
     ("pswitch", "db", "p2b0b", "vgn"),   # mdbp0p
     ("nswitch", "da", "p1", "db"),       # mdmdn
     ("pswitch", "da", "p1b", "db"),      # mdmdp
-    ("nreset", "x1n", "rst", "vgp"),     # mrsan
-    ("preset", "x1n", "rstb", "vgp"),    # mrsap
-    ("nreset", "x1p", "rst", "vgn"),     # mrsbn
-    ("preset", "x1p", "rstb", "vgn"),    # mrsbp
+    ("nreset", "vgn", "rst", "vgp"),     # mrgn
+    ("preset", "vgn", "rstb", "vgp"),    # mrgp
+    ("nreset", "x1p", "rst", "x1n"),     # mron
+    ("preset", "x1p", "rstb", "x1n"),    # mrop
     ("ninvert", "vss", "rst", "rstb"),   # mrbn
     ("pinvert", "vdd", "rst", "rstb"),   # mrbp
 ]
+
+# ANTENNA DIODES
+# The trim lines reach the small steering gates of the trim DAC over long met3,
+# 625 to 1224 times the gate area against the limit of 400, so each line has a
+# diode at the bus. The diodes also cover the chip's own wiring to these pins.
+DIODE_NETS = ["trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
+DIODE_ROWS = [(0.3, 0.0), (-3.0, 1.0)]  # centre height, and shift so the lower row's stubs pass the upper
+DIODE_X = 3.0
+DIODE_PITCH = 3.0
+DIODE_GROUND = 1.6
 
 # RESISTOR ARRAYS
 # Ten units a side, interleaved A B B A, one dummy at each end
@@ -309,8 +320,9 @@ def draw_switches(top, devices, bus, middle, keepout=(), avoid=()):
         bus.add(gate, x, gate_y)
 
         # Grounded met3 between the phase line and the virtual ground, up past the phase tracks
-        if right in ("vgp", "vgn"):
-            bus.add("vss", x + SWITCH_COLUMN / 2, SWITCH_Y - 0.5, row=bus.ground_above(PHASES))
+        for side, net in ((-1, left), (1, right)):
+            if net in ("vgp", "vgn"):
+                bus.add("vss", x + side * SWITCH_COLUMN / 2, SWITCH_Y - 0.5, row=bus.ground_above(PHASES))
 
         # The unused lower gate pad of a narrow device is under the met1 minimum area
         low_pad = min(terminals, key=lambda p: p[1])
@@ -337,6 +349,24 @@ def draw_switches(top, devices, bus, middle, keepout=(), avoid=()):
     g.via(top, x0 - 4.4, p_rail, "met2", "met3")
     bus.add("vdd", x0 - 4.4, p_rail)
     return last + SWITCH_COLUMN
+
+
+# ANTENNA DIODES
+def draw_diodes(top, diode, bus):
+    """One diode on each trim line, left of the resistor arrays in two rows of three, rings tied to
+    ground by a met1 rail a row."""
+    for row, (y, shift) in enumerate(DIODE_ROWS):
+        nets = DIODE_NETS[row * 3:row * 3 + 3]
+        for index, net in enumerate(nets):
+            x = DIODE_X + shift + index * DIODE_PITCH
+            g.place(top, diode, x, y)
+            g.via(top, x, y, "met1", "met3")
+            bus.add(net, x, y)
+            g.via(top, x, y - 0.65, "li", "met1")
+        rail = y - 0.65
+        g.wire(top, "met1", [(DIODE_GROUND, rail), (DIODE_X + shift + 2 * DIODE_PITCH, rail)], 0.23)
+        g.via(top, DIODE_GROUND, rail, "met1", "met3")
+        bus.add("vss", DIODE_GROUND, rail)
 
 
 # BLOCKS
@@ -478,6 +508,8 @@ def draw(layout, devices_root, labels=True, blocks=True):
                                     mirror="inputs")
         keepout = [passing[net] for net in ("vgp", "vgn") if net in passing]
         middle = sum(keepout) / len(keepout) if keepout else (box[0] + box[2]) / 2
+
+    draw_diodes(top, devices["sr_integrator_diode"], bus)
 
     # Switches between the op-amp and the bus, about its inputs
     avoid = [x for x, _ in cint_collectors(CAP_X).values()]
