@@ -5,18 +5,20 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import geometry as g  # noqa: E402
+import klayout.db as db  # noqa: E402
 
 PORTS = ("inp inn vrefp vrefn x1p x1n odp odn p1 p1b p2 p2b p2b1 p2b1b p2b0 p2b0b rst "
          "trim5 trim4 trim3 trim2 trim1 trim0 ibop1 ibtrim vdd vss").split()
 
 # BUS
-# Horizontal met2 tracks, bottom to top. Every vertical stub is met3 (met4 for the
-# virtual grounds coming down from the Cint array). The virtual grounds and the
-# outputs sit at the top, away from the phase lines, each virtual ground between
-# two ground tracks.
+# Horizontal met2 tracks, bottom to top. Every vertical stub is met3. The
+# virtual grounds and the outputs sit at the top, away from the phase lines,
+# each virtual ground between two ground tracks. A ground track parts the DAC
+# nodes from the outputs, where db beside x1p coupled 13 fF against almost none
+# from da to x1n.
 TRACKS = ("vss vdd ibop1 ibtrim trim0 trim1 trim2 trim3 trim4 trim5 trimp trimn vti odp odn "
           "vrefp vrefn inp inn vss p1 p1b p2 p2b p2b1 p2b1b p2b0 p2b0b rst rstb vss "
-          "ip in da db x1p x1n vss vgp vss vgn vss").split()
+          "ip in da db vss x1p x1n vss vgp vss vgn vss").split()
 PAIRS = [("vgp", "vgn"), ("x1p", "x1n"), ("ip", "in"), ("da", "db")]  # tracks of equal length
 PITCH = 0.8
 BUS_Y = 3.0
@@ -30,10 +32,20 @@ CAP_HALF_X = 20.38
 CAP_HALF_Y = 19.65
 CAP_X = 12.0
 
-# Each side comes down in the gap right of column 1 (A) or column 3 (B), the
-# output on met3 and the virtual ground on met4 beside it.
-COLLECTOR_GAPS = {"x1n": (1, -0.4, "met3"), "vgp": (1, 0.5, "met4"),
-                  "x1p": (3, -0.4, "met3"), "vgn": (3, 0.5, "met4")}
+# Each output comes down on met3 in the gap right of column 1 (A) or column 3 (B).
+COLLECTOR_GAPS = {"x1n": (1, -0.4, "met3"), "x1p": (3, -0.4, "met3")}
+
+# The virtual grounds run on met4 in the gaps between rows, clear of the
+# bottom-plate strips. An A unit reaches the track just above its plate and a
+# B unit the track just below, so each side has one track a row and the two
+# sides mirror each other. The A tracks leave the array on the left and the B
+# tracks on the right, where each side comes down on met4 outside the ring.
+VG_TRACK = 20.14     # from a row's centre line
+VG_WIDTH = 0.5
+VG_OUTSIDE = 1.5     # collector from the array's edge
+TAB_WIDTH = 1.0
+PLATE_HALF_Y = 19.255
+SHIELD_MARGIN = 3.0
 
 # SWITCH BANK
 SWITCH_PITCH = 4.8
@@ -88,6 +100,18 @@ RESISTOR_UNITS = 20
 # BLOCKS
 LANE = 1.0
 
+# FILL BLOCKS
+# The kit's fill-exclusion layers (waffle drop). Magic reads a block on met1 to
+# met4 as obstruction metal over all the open area, and the extraction then
+# lost up to nine tenths of a wire's capacitance (da fell from 68 to 6 fF), so
+# only the met5 block is drawn there. It also reads the diffusion and poly
+# blocks as an obstruction on its active plane that replaces the poly beneath,
+# which left LVS with no devices, so those two are drawn clear of the devices
+# by a halo.
+FILL_BLOCKS = {"met5": (117, 4)}
+FRONT_BLOCKS = {"diff": (22, 24), "poly": (33, 24)}
+FRONT_HALO = 0.5
+
 
 class Bus:
     def __init__(self, cell):
@@ -140,6 +164,11 @@ class Bus:
             row = self.rows.get(net)
             if row in extent:
                 extent[row] = (0.0, extent[row][1])
+
+        # Ground tracks run the whole length, so each shields its neighbours everywhere
+        whole = (0.0, max(high for _, high in extent.values()))
+        for row in self.ground_rows:
+            extent[row] = whole
         for row, (low, high) in extent.items():
             if high - low < 2.0:
                 high = low + 2.0
@@ -166,8 +195,12 @@ def tap_ring(cell):
 # CINT ARRAY
 def cint_collectors(x0):
     """Where each side comes down from the array, by net: x and layer."""
-    return {net: (x0 + CAP_HALF_X + (column + 0.5) * CAP_PITCH_X + shift, layer)
-            for net, (column, shift, layer) in COLLECTOR_GAPS.items()}
+    collectors = {net: (x0 + CAP_HALF_X + (column + 0.5) * CAP_PITCH_X + shift, layer)
+                  for net, (column, shift, layer) in COLLECTOR_GAPS.items()}
+    right = x0 + (CAP_GRID - 1) * CAP_PITCH_X + 2 * CAP_HALF_X
+    collectors["vgp"] = (x0 - VG_OUTSIDE, "met4")
+    collectors["vgn"] = (right + VG_OUTSIDE, "met4")
+    return collectors
 
 
 def draw_cint(top, unit, bus, x0, y0):
@@ -182,29 +215,33 @@ def draw_cint(top, unit, bus, x0, y0):
             g.place(top, unit, x, y)
 
     collectors = cint_collectors(x0)
-    offsets = {"x1n": 9.0, "x1p": -9.0, "vgp": 12.0, "vgn": -12.0}
+    offsets = {"x1n": 9.0, "x1p": -9.0, "vgp": VG_TRACK, "vgn": -VG_TRACK}
 
     # Units
     first, last = centres[active[0], 0][0], centres[active[-1], 0][0]
+    far = {"vgp": last + TAB_WIDTH / 2, "vgn": first - TAB_WIDTH / 2}
     for row in active:
         y = centres[0, row][1]
         for net in ("x1n", "x1p"):
             g.wire(top, "met2", [(first + 19.3, y + offsets[net]), (last + 19.3, y + offsets[net])], 0.4)
             g.via(top, collectors[net][0], y + offsets[net], "met2", "met3")
         for net in ("vgp", "vgn"):
-            g.wire(top, "met5", [(first - 1.0, y + offsets[net]), (last - 1.0, y + offsets[net])], 1.6)
-            g.via(top, collectors[net][0], y + offsets[net], "met4", "met5")
+            g.wire(top, "met4", [(collectors[net][0], y + offsets[net]), (far[net], y + offsets[net])], VG_WIDTH)
         for column in active:
             x, _ = centres[column, row]
             side_a = (column + row) % 2 == 0
             bottom, plate = ("x1n", "vgp") if side_a else ("x1p", "vgn")
             g.via(top, x + 19.3, y + offsets[bottom], "met2", "met3")
-            g.via(top, x - 1.0, y + offsets[plate], "met4", "met5")
+            sign = 1 if side_a else -1
+            g.rect(top, "met4", x - TAB_WIDTH / 2, y + sign * (PLATE_HALF_Y - 0.5),
+                   x + TAB_WIDTH / 2, y + offsets[plate])
 
     # Collectors down to the bus
-    highest = centres[0, active[-1]][1]
+    # Both virtual grounds start level with the top track, so the two stay equal in length.
+    highest = centres[0, active[-1]][1] + VG_TRACK
     for net, (x, layer) in collectors.items():
-        g.wire(top, layer, [(x, highest + offsets[net]), (x, y0 - 2.0)], 0.6 if layer == "met4" else 0.4)
+        start = highest if net in ("vgp", "vgn") else centres[0, active[-1]][1] + offsets[net]
+        g.wire(top, layer, [(x, start), (x, y0 - 2.0)], VG_WIDTH if layer == "met4" else 0.4)
         bus.add(net, x, y0 - 2.0, layer)
 
     # Dummies
@@ -224,6 +261,17 @@ def draw_cint(top, unit, bus, x0, y0):
         x, y = centres[column, 0]
         g.wire(top, "met3", [(x, y - CAP_HALF_Y + 1.0), (x, y0 - 2.0)], 0.4)
         bus.add("vss", x, y0 - 2.0, row=bus.ground_rows[-1])
+
+    # Shield
+    # A met5 plate over the whole array and both virtual-ground collectors,
+    # grounded through every dummy's bridge, keeps the chip's wiring above off
+    # the virtual grounds.
+    right = centres[CAP_GRID - 1, 0][0] + CAP_HALF_X
+    upper = centres[0, CAP_GRID - 1][1] + CAP_HALF_Y
+    g.rect(top, "met5", x0 - SHIELD_MARGIN, y0, right + SHIELD_MARGIN, upper)
+    for column, row in ring:
+        x, y = centres[column, row]
+        g.via(top, x + 19.2, y, "met4", "met5")
     return x0 + CAP_GRID * CAP_PITCH_X - (CAP_PITCH_X - 2 * CAP_HALF_X)
 
 
@@ -525,6 +573,17 @@ def draw(layout, devices_root, labels=True, blocks=True):
     for row in bus.ground_rows:
         bus.add("vss", 0.5, bus.ground_rows[0], row=row)
     bus.draw(labels)
+
+    # Fill blocks over the whole core, so the chip's fill leaves the matched devices alone
+    outline = db.Region(top.bbox())
+    for name, layer in FILL_BLOCKS.items():
+        top.shapes(layout.layer(*layer)).insert(outline)
+    front = db.Region()
+    for name in ("diff", "tap", "poly"):
+        front += db.Region(top.begin_shapes_rec(g.layer(layout, name)))
+    keep_clear = outline - front.sized(round(FRONT_HALO / g.DBU))
+    for layer in FRONT_BLOCKS.values():
+        top.shapes(layout.layer(*layer)).insert(keep_clear)
     return top
 
 
