@@ -24,7 +24,7 @@ SYNTH := read_liberty -lib $(LIBERTY); \
   hierarchy -top keisrmod_ctrl -purge_lib; \
   write_json $(CTRL)/keisrmod_ctrl.json
 
-.PHONY: all clean test layout crossings plots flow mismatch datasheet
+.PHONY: all clean test layout extractions crossings plots flow mismatch datasheet
 .DELETE_ON_ERROR:
 
 all: $(CTRL)/keisrmod_ctrl.spice layout
@@ -57,6 +57,20 @@ build/gds/sr_integrator.gds: layout/sr_integrator.py layout/opamp1.py layout/tri
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/sr_integrator.py --devices build/devices --output $@
 
+# EXTRACTIONS FOR THE MATCHING TESTS
+# Magic's flat device list and signoff's netlist with parasitic capacitance
+build/layout/flat.ext: build/gds/sr_integrator.gds layout/flat_extract.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && LAYOUT_GDS=$(CURDIR)/$< magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/flat_extract.tcl > extract.log 2>&1 </dev/null
+	test -s $@
+
+build/extracted/sr_integrator.spice: build/gds/sr_integrator.gds $(foreach block,$(DRAWN),cells/$(block).spice)
+	signoff extract signoff/sr_integrator.toml sr_integrator
+
+extractions: build/layout/flat.ext build/extracted/sr_integrator.spice
+
 # TESTS
 # pytest lives in a venv of the project's own, pinned in requirements.txt
 VENV := build/venv
@@ -66,7 +80,7 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-test: all $(VENV)/done
+test: all extractions $(VENV)/done
 	$(VENV)/bin/python -m pytest -q tests
 
 # PLOTS
@@ -107,4 +121,4 @@ flow:
 	bash flow/run.sh
 
 clean:
-	rm -rf $(CTRL) build/devices build/gds
+	rm -rf $(CTRL) build/devices build/gds build/layout build/extracted

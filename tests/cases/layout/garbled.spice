@@ -1,0 +1,2 @@
+* garbled
+C0 vgp vss many

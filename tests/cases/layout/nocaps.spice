@@ -1,0 +1,2 @@
+* no capacitors
+R0 a b 1k
