@@ -101,16 +101,32 @@ RESISTOR_UNITS = 20
 LANE = 1.0
 
 # FILL BLOCKS
-# The kit's fill-exclusion layers (waffle drop). Magic reads a block on met1 to
-# met4 as obstruction metal over all the open area, and the extraction then
-# lost up to nine tenths of a wire's capacitance (da fell from 68 to 6 fF), so
-# only the met5 block is drawn there. It also reads the diffusion and poly
-# blocks as an obstruction on its active plane that replaces the poly beneath,
-# which left LVS with no devices, so those two are drawn clear of the devices
-# by a halo.
+# The kit's fill-exclusion layers (waffle drop). Magic reads each block as an
+# obstruction type that is no net yet still shields, so a block beside a wire
+# takes away that wire's side and fringe capacitance. A block over the whole
+# core cut da from 68 to 6 fF, and the diffusion and poly blocks replaced the
+# poly beneath and left LVS with no devices. Every block is therefore drawn
+# clear of its own layer's shapes by a halo.
 FILL_BLOCKS = {"met5": (117, 4)}
 FRONT_BLOCKS = {"diff": (22, 24), "poly": (33, 24)}
 FRONT_HALO = 0.5
+
+# Block layer, halo, minimum area, and the clearance and smallest square of
+# the kit's finest fill on that layer. A halo narrower than twice the
+# clearance plus a square takes no fill. A met3 or met4 block at 0.5 um still
+# took 3 to 5 % of da and db and a quarter of the coupling between the
+# virtual grounds, hence 1 um there. Magic checks a block's pieces against
+# the metal's minimum area, so smaller pieces are left out. Spots that the
+# halos leave open but that could still take a square are blocked as well,
+# except on met4, where the gaps between the Cint units' plates are such
+# spots and a block in them moved vgn alone by 1.1 %.
+METAL_BLOCKS = {
+    "met1": ((62, 24), 0.5, 0.083, 0.3, 0.3),
+    "met2": ((105, 52), 0.5, 0.0676, 0.3, 0.3),
+    "met3": ((107, 24), 1.0, 0.24, 0.4, 0.5),
+    "met4": ((112, 4), 1.0, 0.24, 0.4, 0.5),
+}
+OPEN_GAPS = {"met4"}
 
 
 class Bus:
@@ -584,7 +600,26 @@ def draw(layout, devices_root, labels=True, blocks=True):
     keep_clear = outline - front.sized(round(FRONT_HALO / g.DBU))
     for layer in FRONT_BLOCKS.values():
         top.shapes(layout.layer(*layer)).insert(keep_clear)
+    for name, (layer, halo, area, clearance, square) in METAL_BLOCKS.items():
+        own = db.Region(top.begin_shapes_rec(g.layer(layout, name))).merged()
+        block = metal_block(outline, own, halo, area, clearance, square, name not in OPEN_GAPS)
+        top.shapes(layout.layer(*layer)).insert(block)
     return top
+
+
+def metal_block(outline, own, halo, area, clearance, square, close_gaps):
+    """The outline less the layer's own shapes grown by the halo, in pieces of at least the area;
+    with close_gaps, also every spot where a fill square would still fit."""
+    def um(value):
+        return round(value / g.DBU)
+
+    block = (outline - own.sized(um(halo))).merged().with_area(um(area) * um(1.0), None, False)
+    if close_gaps:
+        free = outline - own.sized(um(clearance)) - block.sized(um(clearance))
+        # One unit short of half a square, so that a spot exactly one square wide survives
+        half = um(square / 2) - 1
+        block += free.sized(-half).sized(half)
+    return block.merged()
 
 
 def main():
@@ -595,7 +630,11 @@ def main():
     layout = g.new_layout()
     top = draw(layout, args.devices)
     os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
-    layout.write(args.output)
+    # The blocks are large polygons with many holes. Split them below 4096
+    # points, because a longer GDS record overflows a signed length in readers.
+    options = db.SaveLayoutOptions()
+    options.gds2_max_vertex_count = 4000
+    layout.write(args.output, options)
     print(f"sr_integrator: {top.bbox().width() * g.DBU:.1f} x {top.bbox().height() * g.DBU:.1f} um")
 
 
