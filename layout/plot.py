@@ -19,6 +19,9 @@ STYLE = [
     ((72, 20), 0x546e7a, "met5"),
 ]
 
+# Fill blocks cover nearly the whole cell and would hide the drawing
+HIDDEN = {(22, 24), (33, 24), (62, 24), (105, 52), (107, 24), (112, 4), (117, 4)}
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -33,6 +36,12 @@ def main():
     view.set_config("text-visible", "false")
     index = view.load_layout(args.gds, True)
     layout = view.cellview(index).layout()
+    node = view.begin_layers()
+    while not node.at_end():
+        info = layout.get_info(node.current().layer_index())
+        if (info.layer, info.datatype) in HIDDEN:
+            node.current().visible = False
+        node.next()
     for (number, datatype), colour, name in STYLE:
         node = lay.LayerPropertiesNode()
         node.source = f"{number}/{datatype}@{index + 1}"
