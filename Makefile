@@ -38,7 +38,7 @@ $(CTRL)/keisrmod_ctrl.json: rtl/keisrmod_ctrl.sv Makefile
 # CELL NETLIST
 $(CTRL)/keisrmod_ctrl.spice: $(CTRL)/keisrmod_ctrl.json scripts/cells_netlist.py
 	python3 scripts/cells_netlist.py --json $< --kit $(KIT_SPICE) --top keisrmod_ctrl \
-	  --ports "clk en b rst dout" --output $@
+	  --ports "clk en por_n b rst dout" --output $@
 
 # LAYOUT
 # Devices come from the kit's Magic generators, one folder a block; the

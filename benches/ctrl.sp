@@ -15,6 +15,8 @@ vclk clks 0 pulse(0 {vdd} 1u 2n 2n {tclk/2 - 2n} {tclk})
 rclk clks clk 100
 ven ens 0 pwl(0 0 {ton} 0 {ton + 2n} {vdd} {toff} {vdd} {toff + 2n} 0)
 ren ens en 1k
+* the power-on clear is released throughout, as once the supply is up
+rpor vdd por_n 1k
 * b moves 5 ns after each rising edge, as the comparator latch does
 vb bs 0 pwl(0 0
 + {1u + 0*tclk + 5n} 0 {1u + 0*tclk + 7n} {vdd}
@@ -36,7 +38,7 @@ vb bs 0 pwl(0 0
 + {1u + 25*tclk + 5n} 0 {1u + 25*tclk + 7n} {vdd})
 rb bs b 1k
 
-xdut clk en b rst dout vdd vss keisrmod_ctrl
+xdut clk en por_n b rst dout vdd vss keisrmod_ctrl
 
 * LOADS
 xload clk dout vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1

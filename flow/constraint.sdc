@@ -4,18 +4,18 @@ current_design keisrmod_ctrl
 create_clock -name clk -period 9765.625 [get_ports clk]
 
 # A 2 ns full-swing ramp takes 1.2 ns between the Liberty slew points (20% and 80%).
-set_input_transition 1.2 [get_ports {clk en b}]
+set_input_transition 1.2 [get_ports {clk en por_n b}]
 
 # COMPARATOR DECISION
 set_input_delay -clock clk -max 100 [get_ports b]
 set_input_delay -clock clk -min 0 [get_ports b]
 
-# ENABLE
-# en is asynchronous to clk, so its paths are false. Only en_sync[0] samples
-# it, and every other register that it releases holds its reset value until
-# en_sync[1] rises, two edges later.
-set_input_delay -clock clk 0 [get_ports en]
-set_false_path -from [get_ports en]
+# ENABLE AND POWER-ON CLEAR
+# en and por_n are asynchronous to clk, so their paths are false. They reach
+# the flops only through the clear, which en_sync lifts for the others two
+# edges later.
+set_input_delay -clock clk 0 [get_ports {en por_n}]
+set_false_path -from [get_ports {en por_n}]
 
 # DOUT
 # A dfxtp_1 outside samples dout on the rising edge, half a period after it

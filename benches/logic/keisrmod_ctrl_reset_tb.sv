@@ -8,19 +8,20 @@ module keisrmod_ctrl_reset_tb;
 
   // Every flop and input but clk starts unknown, as at power-up
   logic clk = 1'b0;
-  logic en, b;
+  logic en, por_n, b;
   logic rst, dout;
 
-  keisrmod_ctrl dut (.clk(clk), .en(en), .b(b), .rst(rst), .dout(dout));
+  keisrmod_ctrl dut (.clk(clk), .en(en), .por_n(por_n), .b(b), .rst(rst), .dout(dout));
 
   // COMPARATOR DECISIONS
-  // b stays unknown until EN rises, so any path from b to DOUT during the reset shows.
+  // b stays unknown until the clear first lifts, so any path from b to DOUT
+  // during the reset shows.
   integer seed = 9;
 
-  always @(posedge clk) #5 if (en === 1'b1) b = $random(seed);
+  always @(posedge clk) #5 if (en === 1'b1 && por_n === 1'b1) b = $random(seed);
 
   // SAMPLING
-  bit armed = 1'b0;  // set once EN has been driven low
+  bit armed = 1'b0;  // set once the power-on clear has been driven low
   int unknown = 0;
   int samples = 0;
 
@@ -39,6 +40,7 @@ module keisrmod_ctrl_reset_tb;
 
   always @(clk) #GUARD sample("after edge");
   always @(en) #GUARD sample("after EN");
+  always @(por_n) #GUARD sample("after por_n");
 
   // CLOCK
   initial forever begin
@@ -52,22 +54,31 @@ module keisrmod_ctrl_reset_tb;
   endtask
 
   initial begin
+    // EN is tied high, as in the macro, so the power-on clear alone must set
+    // the flops
+    en = 1'b1;
     run(3);
     if (rst !== 1'bx || dout !== 1'bx)
       $fatal(1, "outputs known before reset (rst %b dout %b), so the test proves nothing", rst, dout);
-    #3000 en = 1'b0;
+    #3000 por_n = 1'b0;
     armed = 1'b1;
     run(4);
 
-    #7000 en = 1'b1;
+    #7000 por_n = 1'b1;
     run(200);
+
+    // Supply dip
+    #2000 por_n = 1'b0;
+    run(2);
+    #6500 por_n = 1'b1;
+    run(100);
 
     #2000 en = 1'b0;
     run(2);
     #6500 en = 1'b1;
     run(100);
 
-    if (samples < 1000)
+    if (samples < 1400)
       $fatal(1, "only %0d samples", samples);
 
     $display("unknown_outputs = %0d", unknown);

@@ -9,11 +9,11 @@ module keisrmod_ctrl_tb;
   localparam int SHOWN = 10;
 
   logic clk = 1'b0;
-  logic en;
+  logic en, por_n;
   logic b = 1'b0;
   logic rst, dout;
 
-  keisrmod_ctrl dut (.clk(clk), .en(en), .b(b), .rst(rst), .dout(dout));
+  keisrmod_ctrl dut (.clk(clk), .en(en), .por_n(por_n), .b(b), .rst(rst), .dout(dout));
 
   // COMPARATOR DECISIONS
   integer seed = 5;
@@ -21,20 +21,26 @@ module keisrmod_ctrl_tb;
   always @(posedge clk) #5 b = $random(seed);
 
   // REFERENCE MODEL
-  int edges = 0;  // rising edges seen since EN last rose
+  int edges = 0;  // rising edges seen since the clear last lifted
   logic rst_model = 1'b1;
   logic dout_model = 1'b0;
   int releases = 0;
   int ones = 0, zeros = 0;  // model decisions after release
 
-  always @(negedge en) begin
-    edges = 0;
-    rst_model = 1'b1;
-    dout_model = 1'b0;
-  end
+  // The logic is cleared while EN or por_n is low
+  function automatic bit running();
+    return en === 1'b1 && por_n === 1'b1;
+  endfunction
+
+  always @(en or por_n)
+    if (!running()) begin
+      edges = 0;
+      rst_model = 1'b1;
+      dout_model = 1'b0;
+    end
 
   always @(posedge clk)
-    if (en === 1'b1) begin
+    if (running()) begin
       edges = edges + 1;
       if (edges == RELEASE_EDGE) begin
         rst_model = 1'b0;
@@ -43,7 +49,7 @@ module keisrmod_ctrl_tb;
     end
 
   always @(negedge clk)
-    if (en === 1'b1 && !rst_model) begin
+    if (running() && !rst_model) begin
       dout_model = b;
       if (b) ones = ones + 1;
       else   zeros = zeros + 1;
@@ -58,8 +64,8 @@ module keisrmod_ctrl_tb;
     if (rst !== rst_model || dout !== dout_model) begin
       failures = failures + 1;
       if (failures <= SHOWN)
-        $display("%0.1f ns %s: rst %b dout %b, expected rst %b dout %b (en %b, edge %0d)",
-                 $realtime, where, rst, dout, rst_model, dout_model, en, edges);
+        $display("%0.1f ns %s: rst %b dout %b, expected rst %b dout %b (en %b por_n %b, edge %0d)",
+                 $realtime, where, rst, dout, rst_model, dout_model, en, por_n, edges);
     end
   endtask
 
@@ -71,11 +77,17 @@ module keisrmod_ctrl_tb;
     #GUARD clk = ~clk;
   end
 
-  // EN STIMULUS
-  // set_en waits for a rising edge of clk and then moves EN after the given delay.
+  // STIMULUS
+  // set_en and set_por wait for a rising edge of clk and then move their input
+  // after the given delay.
   task automatic set_en(input logic level, input realtime delay);
     @(posedge clk);
     #delay en = level;
+  endtask
+
+  task automatic set_por(input logic level, input realtime delay);
+    @(posedge clk);
+    #delay por_n = level;
   endtask
 
   task automatic run(input int periods);
@@ -83,9 +95,35 @@ module keisrmod_ctrl_tb;
   endtask
 
   initial begin
-    #2 en = 1'b0;
+    // Power-up with EN tied high: the flops start unknown and the power-on
+    // clear alone must set them
+    #2 en = 1'b1;
+    por_n = 1'b0;
     run(3);
+    set_por(1'b1, 7000);               // clk low
+    run(300);
 
+    // Supply dips while running, inside the reset hold and across EN
+    set_por(1'b0, 3000);               // clk high
+    run(2);
+    set_por(1'b1, PERIOD - 0.3);       // just before a rising edge
+    run(150);
+    set_por(1'b0, 0.2);                // just after a rising edge
+    set_por(1'b1, HALF + 0.25);        // just after a falling edge
+    run(3);
+    set_por(1'b0, HALF - 0.4);         // inside the reset hold
+    set_por(1'b1, 0.2);
+    run(150);
+    set_en(1'b0, 2000);
+    set_por(1'b0, 5000);               // both low, EN lifts first
+    run(2);
+    set_en(1'b1, 3000);
+    run(2);
+    set_por(1'b1, 6000);
+    run(150);
+
+    set_en(1'b0, 2000);
+    run(3);
     set_en(1'b1, 7000);                // clk low
     run(300);
 
@@ -111,7 +149,7 @@ module keisrmod_ctrl_tb;
     run(100);
 
     // A clean run must still exercise the release and both values of DOUT
-    if (releases != 5 || ones < 100 || zeros < 100)
+    if (releases != 9 || ones < 100 || zeros < 100)
       $fatal(1, "stimulus too weak: %0d releases, %0d ones, %0d zeros", releases, ones, zeros);
 
     $display("failures = %0d", failures);
