@@ -24,7 +24,7 @@ xcu up vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, holds up low while the su
 
 * BIAS-PRESENT COMPARISON
 * idle stays high until the bias copy beats a small share of the stack current
-xsi idle sg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 30 nA at 1.8 V, a third of the bias copy
+xsi idle sg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit, so the bias copy must reach about half its value at the trip
 xpi idle en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, the bias counts as absent while EN is low
 xci idle vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, holds idle high while the supply ramps
 
