@@ -78,6 +78,12 @@ Switched-resistor integrator and held-phase benches
   analysis its output follows x1 with its open-loop gain and, through the
   summer, loads x1 like a kilohm resistor. Fix: these benches hold the second
   integrator in reset, where it loads x1 as it does in operation.
+- The loop, noise and trim-DAC loop benches printed their operating-point
+  figures, rail_margin_v among them, even when the point had been rejected,
+  so a rejected point still gave the rail rows a value. Fix: those figures
+  are printed only from an accepted point, and the trim DAC's loop data is
+  written only when R_T's top sits within 10 mV of its tap and the
+  follower's gate is at least 0.1 V from a rail.
 - The held-phase .op failed gmin and source stepping and fell back to a
   transient op that settled with both outputs at vdd. With Cint open the
   first op-amp has no differential DC feedback in a held phase. Fix: a
@@ -101,6 +107,15 @@ Switched-resistor integrator and held-phase benches
   noise. In the CI run of commit 13a82a0 the run logs of both benches show
   transient ops only in rejected attempts, and every AC and noise run on a
   converged DC point.
+- The op-amp benches copied their loads from the cells, and the copies had
+  drifted: R2 was l=6686 against 6693 in the second integrator, Ra 2118
+  against 2119, and Cint 39 by 39.1 um against 38.9 by 38.9 um. Fix: the
+  benches load opamp1 with the second integrator, summer and comparator
+  cells themselves, core_loop takes the integrator with the bias cell and
+  phase generator instead of ideal currents and controlled phase sources, and
+  the integrator's own network, which the op-amp benches still need because
+  their rows judge the schematic, is one file whose sizes a test compares
+  with the cell's.
 - With the reset closed, the .op at ss, 85 C converged with x1 and both
   virtual grounds at 1.619 V on a 1.62 V supply. Cause: with the inputs near
   vdd the input pair's tail leaves saturation, the folding sinks pull the
@@ -108,6 +123,26 @@ Switched-resistor integrator and held-phase benches
   the inputs there. This is a DC state of the op-amp in unity feedback. The
   modulator at ss, 85 C and 1.62 V started from EN low and reached the
   right density (crossed-corner record), so the start-up does not enter it.
+  A transient does enter it: with x1 and both virtual grounds preset at the
+  supply and the reset closed (benches/integrator1_latch.sp, 16 periods),
+  the output common mode stayed at 1.619 V at ss and 1.979 V at ff. Fix: the
+  reset shorts vgp to vgn and x1p to x1n instead of each output to its
+  virtual ground, so the resistors hold the input common mode at 0.6 V and
+  the common-mode loop sets the output. The same start then reads 0.872 V at
+  ss, 0.919 V at tt and 0.990 V at ff. At ss the virtual grounds must first
+  discharge through the resistors before the pair conducts, which takes
+  about ten periods, and they still sit at 0.47 V in the sixteenth.
+- After the reset was made differential and the core got its antenna diodes
+  and fill blocks, integrator1_loop and core_loop printed no margin at ss,
+  85 C. The .op was accepted at gmin 1e-10, but each ac sweep builds its own
+  operating point, and those fell back to a transient op, so the
+  differential loop gain peaked at 0.0025 (phi1) and 0.46 (phi2) and never
+  crossed 0 dB. Fix: a gmin is kept only if both sweeps show a live op-amp,
+  a differential loop gain above 10 somewhere and a common-mode loop gain
+  above 100 at 10 mHz. At ss, 85 C gmin 1e-10 is now rejected for phi1 and
+  1e-9 kept (78.7 and 75.2 degrees). The noise bench's .noise runs in the
+  same run converged by gmin stepping, as the log shows, but that bench has
+  no such check on phi2.
 - Once the margin script took the worst of every falling 0 dB crossing, the
   1 uS servo showed up as a crossing at 0.02 Hz with 89 degrees. Fix: the
   servo's transconductance is 1 nS, which moves its crossing near 20 uHz,
@@ -241,6 +276,34 @@ Drawn core
 - The first full DRC of the top level failed on off-grid vertices (x.1b)
   inside the trim DAC. Fix: its placement pitches and pin points are snapped
   to the 5 nm grid.
+- Magic's antenna check found four met3 violations (ratios 625 to 1224
+  against 400) on the gates of the trim switches xsb0 to xsb3, at the end of
+  long met3 tracks from TRIM0 to TRIM3. A met4 hop did not help, because the
+  trim DAC's own met3 track alone gave a ratio of 594. Fix: a
+  diode_pw2nd_05v5 at each trim line, in the schematic too. Its area was
+  first given in m2 scaled as um2 (2.025e11), which drew 25 kA in ngspice.
+  It is area=0.2025 and perim=1.8, as Magic extracts it.
+- The diffusion and poly fill blocks, drawn over the whole core, wiped out
+  every device in Magic's extraction, which reads them as obstructions that
+  replace poly. Fix: they are drawn clear of every diffusion, tap and poly
+  shape by 0.5 um.
+- met1 to met4 fill blocks over the whole core took most of a wire's
+  capacitance away in Magic's extraction (da 68 to 6 fF, vgp 2298 to
+  1878 fF), and with a 0.5 um halo da still fell 3.5% and the coupling
+  between the virtual grounds 28%, because the obstruction types sit on the
+  metal planes and shield a wire's side. Fix: each block is the core less
+  its own layer's shapes grown by 0.5 um (met1, met2) or 1.0 um (met3,
+  met4), with the gaps that could still take the finest fill closed on met1
+  to met3. Every net of the integrator then moves by at most 0.62%. On met4,
+  61 gaps between Cint's top plates and 6 others (1031 um2) are left open,
+  because blocking them moved vgn by 1.1% and vgp by 0.02%.
+- The virtual-ground collectors of Cint, moved from met5 to met4 under a
+  grounded met5 plate, broke capm.2b_a and capm.11 inside the array. Fix:
+  they run on met4 outside the dummy ring.
+- The ground track added between db and x1p in the bus first did nothing,
+  because ground tracks without stubs were drawn 2 um long. Fix: every
+  ground track runs the bus's whole length. db to x1p fell from 13 fF to
+  0.075 fF.
 - The schematic's multiplied devices (m=8 tail, m=3 sinks) share one mismatch
   draw, while each drawn unit in the extracted netlist draws its own, so
   mismatch figures from the schematic and the extracted core differ by
@@ -261,10 +324,12 @@ Behavioural model and trim
   trim DAC, and taking the phi1 and phi2 points together removes it.
 - The hints in benches/held_phase.spice name nets inside the schematic op-amp.
   signoff renames them for the extracted netlist in deck benches only, so the
-  model's held-phase decks, which a command runs, carry the renamed hints
+  model's noise decks, which a command runs, carry the renamed hints
   themselves. Without them phi1 was accepted at gmin 1e-9 with the virtual
   ground 3.6 mV off, and the noise total read 10.3 uVrms against 8.15 uVrms
-  with them, which equals integrator1_noise at tt, 27 C.
+  with them, which equals integrator1_noise at tt, 27 C. The model's loop
+  deck carries no renamed hints, because with them no gmin gave a phi1
+  point at tt, 27 C.
 - A phi2 .noise run after the phi1 run in one session built its own operating
   point without op-amp gain, although the .op just accepted was sound. Fix:
   each phase's noise runs in its own deck, which checks its signal gain
@@ -292,8 +357,33 @@ Behavioural model and trim
   step with the chosen code's own bits would remove the error at the cost of
   one more transient a sample.
 
-Control logic
--------------
+Control logic and power-on clear
+--------------------------------
+
+- From a supply ramp with EN tied to VDD, the reset pulsed while VDD was at
+  1.35 V at ff and never rose at ss, because nothing cleared the flops and
+  EN gave their asynchronous clear no edge. Fix: a detector cell (por) clears
+  the logic through a new input, por_n, until the supply is above about
+  1.45 V and the bias current flows, and the reset then holds four periods
+  as before.
+- The detector's first supply check tripped at 1.1 to 1.3 V instead of
+  1.45 V, because a w=5 diode mirrored into a w=1 copy did not give 5:1
+  (narrow-width effect). Fix: the diode is five copies of the unit.
+- On ordinary-threshold devices the detector's output gates could not switch
+  at 0.6 V, so por_n stayed high through a dip to 0.6 V and fell only on the
+  way back up at 0.8 V. Fix: low-threshold devices in the output gates.
+  por_n now sits near 0 V during the dip at every corner.
+- The bias-present threshold was first about 30% of nominal, and at tt the
+  detector released with the bias core at 0.22 uA. Fix: a shorter sink
+  (l=8) puts the threshold near half, and the release at 0.40 uA.
+- A stronger bias-present leg gave extra output transitions at ff below
+  0.8 V and was dropped. At ff, 85 C the output can still follow the supply
+  for a moment below 0.84 V, before the bias copies conduct. It falls again
+  long before the real trip, so the logic is cleared before it is released,
+  and the detector's bench counts crossings above 0.9 V only.
+- The detector copies the bias current from the gate of the trim DAC's input
+  diode (w=4, l=4). A change to that device moves the trip, and R_S must
+  follow it.
 
 - Under Icarus 13, ``$isunknown`` on a concatenation kept returning 1 after
   both bits had become known. The reset test checks ``(rst ^ dout) === 1'bx``
