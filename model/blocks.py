@@ -55,6 +55,10 @@ REQUIRED = {
     "k1_over_k2": "positive",
     "cmp_offset_v": "any",
     "cmp_hysteresis_v": "any",
+    "inject_rise_b1_v": "any",
+    "inject_rise_b0_v": "any",
+    "inject_fall_b1_v": "any",
+    "inject_fall_b0_v": "any",
     "c1": "positive",
     "c2": "positive",
 }
@@ -388,9 +392,14 @@ def integrator1_dc(dc, dac, corner):
         figures[f"rdac{bit}_ohm"] = 0.5 * (top + bottom) + switch
     figures["rdac_ohm"] = 0.5 * (figures["rdac1_ohm"] + figures["rdac0_ohm"])
 
-    # In unity feedback the output difference is the offset that adds to v(vgp) - v(vgn)
-    figures["vos1_v"] = get("integrator1_dc", "offset_x1p") - get("integrator1_dc", "offset_x1n")
+    figures["vos1_v"] = opamp1_offset(dc)
     return figures
+
+
+def opamp1_offset(printed):
+    """In unity feedback the output difference is the offset that adds to v(vgp) - v(vgn)."""
+    where = "integrator1_dc"
+    return printed_value(printed, "offset_x1p", where) - printed_value(printed, "offset_x1n", where)
 
 
 def integrator1_tran(workdir, corner):
@@ -415,6 +424,69 @@ def opamp1_pair(printed, corner):
             raise BlockRunError(f"{where}: {node} at {get(f'pair_{node}')} V is at a rail")
     ratios = [2 * get(f"pair_id{k}") / get(f"pair_gm{k}") for k in (1, 2)]
     return {"vlin_v": float(np.mean(ratios))}
+
+
+def line_at(time, value, start, stop, at):
+    """Value at time at of the least-squares line through value over [start, stop],
+    and the largest distance of a point in that span from the line."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 5:
+        raise BlockRunError(f"fewer than five points between {start:g} and {stop:g} s")
+    slope, offset = np.polyfit(time[window], value[window], 1)
+    misfit = float(np.max(np.abs(value[window] - (slope * time[window] + offset))))
+    return float(slope * at + offset), misfit
+
+
+def edge_steps(vectors, vdd, skip, settle=0.5e-6, span=3e-6, misfit=2e-3):
+    """Step in x1 across each clock edge, by DAC bit, over the lines fitted on either side.
+
+    At the falling edge phi1 ends and the DAC pulse begins; at the rising edge
+    the DAC pulse ends and phi1 begins. Each line is fitted from settle to
+    settle + span inside its phase and carried to the phase's own edge, so
+    that the dead time between phases adds no step. Pulses that begin before
+    skip are left out.
+    """
+    time, x1 = vectors["time"], vectors["x1"]
+    half = 0.5 * vdd
+    p1_rise = crossings(time, vectors["v(p1)"], half, True)
+    p1_fall = crossings(time, vectors["v(p1)"], half, False)
+    steps = {(edge, bit): [] for edge in ("rise", "fall") for bit in (1, 0)}
+    worst = 0.0
+    for bit in (1, 0):
+        pulse = vectors[f"v(p2b{bit})"]
+        for start, stop in zip(crossings(time, pulse, half, True), crossings(time, pulse, half, False)):
+            if stop < start:
+                raise BlockRunError(f"integrator1_edges: DAC pulse b{bit} falls before it rises")
+            if start < skip:
+                continue
+            before = p1_fall[p1_fall < start]
+            after = p1_rise[p1_rise > stop]
+            if not before.size or not after.size or after[0] + settle + span > time[-1]:
+                continue
+            phi1_end, phi1_start = before[-1], after[0]
+            end_phi1, fit_a = line_at(time, x1, phi1_end - settle - span, phi1_end - settle, phi1_end)
+            start_dac, fit_b = line_at(time, x1, start + settle, start + settle + span, start)
+            end_dac, fit_c = line_at(time, x1, stop - settle - span, stop - settle, stop)
+            start_phi1, fit_d = line_at(time, x1, phi1_start + settle, phi1_start + settle + span, phi1_start)
+            worst = max(worst, fit_a, fit_b, fit_c, fit_d)
+            steps["fall", bit].append(start_dac - end_phi1)
+            steps["rise", bit].append(start_phi1 - end_dac)
+    if worst > misfit:
+        raise BlockRunError(f"integrator1_edges: x1 is {worst * 1e3:.3g} mV off a straight line inside a phase")
+    figures = {}
+    for (edge, bit), values in steps.items():
+        if len(values) < 3:
+            raise BlockRunError(f"integrator1_edges: {len(values)} {edge} edges with DAC bit {bit}, fewer than three")
+        figures[f"inject_{edge}_b{bit}_v"] = float(np.mean(values))
+    return figures
+
+
+def integrator1_edges(workdir, corner):
+    vectors = read_raw(Path(workdir) / "integrator1_edges.raw")
+    # The reset opens at 3 us and the op-amp's outputs settle within a period
+    return edge_steps(vectors, corner["vdd"], skip=3e-6 + 2 * PERIOD)
 
 
 # PHASE GENERATOR
@@ -494,6 +566,12 @@ def comparator_trips(raw, corner):
     decisions = np.interp(edges + PERIOD / 4, time, vectors["v(q)"]) > 0.5 * vdd
     # The first two decisions, far below the ramp, clear q
     return trip_points(inputs[2:], decisions[2:])
+
+
+def comparator(raw, corner):
+    """Offset and hysteresis from the trip points of a ramp up and down."""
+    trip_up, trip_down = comparator_trips(raw, corner)
+    return {"cmp_offset_v": 0.5 * (trip_up + trip_down), "cmp_hysteresis_v": trip_up - trip_down}
 
 
 # HELD PHASES
@@ -608,6 +686,7 @@ def measure(workdir, header, netlist, corner):
             hints, _ = integrator1_hints(workdir, f"b{bit}")
             dac[bit] = runner.submit("integrator1_dac", {"NODESET": hints, "BIT": vdd * bit}, name=f"integrator1_dac_b{bit}")
         clocks = runner.submit("phasegen", {"NODESET": hints})
+        edges = runner.submit("integrator1_edges", {"NODESET": hints})
         second_start.result()
         hints, _ = start_hints(workdir, "int2", ("v(x2p)", "v(x2n)", "v(xint.vgp)", "v(xint.vgn)"))
         second = runner.submit("integrator2", {"NODESET": hints})
@@ -626,12 +705,12 @@ def measure(workdir, header, netlist, corner):
         figures.update(opamp1_pair(pair.result(), corner))
         clocks.result()
         figures.update(phase_generator(workdir, corner))
+        edges.result()
+        figures.update(integrator1_edges(workdir, corner))
         figures.update(integrator2(workdir, second.result(), corner))
         figures.update(summer(weights.result(), corner))
         fine.result()
-        trip_up, trip_down = comparator_trips(workdir / "comparator_fine.raw", corner)
-        figures["cmp_offset_v"] = 0.5 * (trip_up + trip_down)
-        figures["cmp_hysteresis_v"] = trip_up - trip_down
+        figures.update(comparator(workdir / "comparator_fine.raw", corner))
         figures.update(held_phases(workdir, loop.result(), {phase: job.result() for phase, job in noise.items()}, figures))
     finally:
         runner.close()
@@ -639,10 +718,14 @@ def measure(workdir, header, netlist, corner):
         lines = [f"{name} {seconds:.1f} s" for name, seconds in sorted(runner.seconds.items(), key=lambda item: -item[1])]
         (workdir / "blocks_times.txt").write_text("\n".join(lines) + "\n")
 
-    # Loop coefficients
-    figures["c1"] = PERIOD / (2 * figures["rdac_ohm"] * figures["cint_f"])
-    figures["c2"] = PERIOD / (figures["r2_ohm"] * figures["c2_f"])
+    figures.update(coefficients(figures))
     return check(figures)
+
+
+def coefficients(figures):
+    """Loop coefficients c1 = T/(2 Rdac Cint) and c2 = T/(R2 C2)."""
+    return {"c1": PERIOD / (2 * figures["rdac_ohm"] * figures["cint_f"]),
+            "c2": PERIOD / (figures["r2_ohm"] * figures["c2_f"])}
 
 
 def corner_from_environment():

@@ -43,6 +43,46 @@ def curves(loop, folder, bits):
     write_csv(folder / "density_curve.csv", ["vin_v", "ones_density"], rows)
 
 
+def worst(first, second):
+    """The smaller of two figures where a larger one is better."""
+    return min(first, second)
+
+
+def sine_table(folder, full, small, small_amplitude=model.FULL_SCALE * 1e-3):
+    """SNDR and DR of each fixed sine run, for the datasheet."""
+    rows = []
+    for (signal_bin, phase, seed), powers, small_powers in zip(model.SINE_RUNS, full, small):
+        rows.append((signal_bin, f"{signal_bin / (65536 * model.PERIOD):.3f}", f"{phase:.2f}", seed,
+                     f"{model.referred_db(*powers, 1, 1):.2f}",
+                     f"{model.referred_db(*small_powers, small_amplitude, model.FULL_SCALE):.2f}"))
+    write_csv(folder / "sine_runs.csv", ["bin", "freq_hz", "phase_rad", "seed", "sndr_db", "dr_db"], rows)
+
+
+def comparison(loop):
+    """The figures that the modulator and range benches also print, at their
+    inputs and windows. Densities and peaks are those of the first spread
+    run; each rms figure is the mean of the spread runs, with their spread."""
+    runs = {}
+    for seed, start in model.SPREAD_RUNS:
+        found = model.dc_figures(loop, 0.3, seed, start)
+        named = {"x1_rms_v": found["x1_rms_v"], "x2_rms_v": found["x2_rms_v"]}
+        for end, values in model.range_figures(loop, seed, start).items():
+            named[f"density_{end}"] = values["density"]
+            for state in ("x1", "x2"):
+                named[f"{state}_peak_{end}_v"] = values[f"{state}_peak_v"]
+                named[f"{state}_rms_{end}_v"] = values[f"{state}_rms_v"]
+        for name, value in named.items():
+            runs.setdefault(name, []).append(value)
+    figures = {}
+    for name, values in runs.items():
+        if "_rms_" in name:
+            figures[name] = float(np.mean(values))
+            figures[name.removesuffix("_v") + "_spread"] = model.spread(values)
+        else:
+            figures[name] = values[0]
+    return figures
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = {key: float(os.environ[f"SIGNOFF_{key.upper()}"])
@@ -57,7 +97,8 @@ def main():
 
     # FIGURES
     x1_peak, x2_peak = model.dc_peaks(loop, 0.3)
-    sine_bits = model.sine_run(loop, model.FULL_SCALE / 2)
+    sndr, sndr_worst, full = model.averaged_sndr_db(loop)
+    dr, dr_worst, small = model.averaged_dr_db(loop)
     stable = model.stable_input_v(loop)
     stable_low_rc = model.stable_input_v(model.low_rc(loop))
     figures = {
@@ -69,13 +110,23 @@ def main():
         "ones_density": model.ones_density(loop, 0.3),
         "x1_peak_v": x1_peak,
         "x2_peak_v": x2_peak,
-        "sndr_db": model.spectrum_sndr(sine_bits, model.SIGNAL_BIN)[0],
-        "dr_db": model.dynamic_range_db(loop),
+        "x1_swing_v": loop.x1_swing_v,
+        "x2_swing_v": loop.x2_swing_v,
+        "inject_rise_b1_mv": loop.inject_rise_b1_v * 1e3,
+        "inject_rise_b0_mv": loop.inject_rise_b0_v * 1e3,
+        "inject_fall_b1_mv": loop.inject_fall_b1_v * 1e3,
+        "inject_fall_b0_mv": loop.inject_fall_b0_v * 1e3,
+        **comparison(loop),
+        "sndr_db": sndr,
+        "sndr_worst_db": sndr_worst,
+        "dr_db": dr,
+        "dr_worst_db": dr_worst,
         "stable_input_nominal_rc_v": stable,
         "stable_input_low_rc_v": stable_low_rc,
-        "stable_input_v": min(stable, stable_low_rc),
+        "stable_input_v": worst(stable, stable_low_rc),
     }
-    curves(loop, folder, sine_bits)
+    sine_table(folder, full, small)
+    curves(loop, folder, model.sine_run(loop, model.FULL_SCALE / 2))
     for name, value in figures.items():
         if not math.isfinite(value):
             raise SystemExit(f"model: {name} is {value}")

@@ -118,6 +118,24 @@ def plot_density(spec, out, label):
     save(fig, out / "datasheet_density.png")
 
 
+def plot_sine_runs(spec, out, label):
+    """SNDR and DR of each fixed sine run at every corner, with their power means."""
+    fig, axes = figure(label, "SNDR at -6 dBFS and DR of the eight fixed runs, model")
+    for corner in CORNERS:
+        path = spec / "model" / corner / "sine_runs.csv"
+        rows = read_csv(path)
+        freq = column(rows, "freq_hz", path)
+        axes.plot(freq, column(rows, "dr_db", path), "o", markersize=4, color=COLOURS[corner], label=f"DR, {corner}")
+        axes.plot(freq, column(rows, "sndr_db", path), "^", markersize=4, color=COLOURS[corner],
+                  markerfacecolor="none", label=f"SNDR, {corner}")
+    axes.axhline(80, color="0.5", linestyle="--", linewidth=0.8)
+    axes.axhline(92, color="0.5", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("Signal frequency of the run (Hz)")
+    axes.set_ylabel("dB in 200 Hz")
+    axes.legend(fontsize=6, ncol=3)
+    save(fig, out / "datasheet_sine_runs.png")
+
+
 def plot_noise(spec, out, label):
     fig, axes = figure(label, "Input noise density, .noise estimate, extracted core")
     folders = sorted(path.parent for path in (spec / "integrator1_noise").glob("*/noise_phi1.dat"))
@@ -169,6 +187,7 @@ def main():
         plot_spectrum(args.spec, args.out, args.label)
         plot_sndr(args.spec, args.out, args.label)
         plot_density(args.spec, args.out, args.label)
+        plot_sine_runs(args.spec, args.out, args.label)
         plot_noise(args.spec, args.out, args.label)
         plot_offset(args.offsets, args.out, args.offset_label)
     except (RunDataError, noise_total.NoiseDataError, OSError) as error:

@@ -1,3 +1,6 @@
+import importlib.util
+import shutil
+import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -5,8 +8,41 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
 import keisrmod_model as model  # noqa: E402
+
+# KNOWN ANSWERS OF THE IDEAL LOOP
+IDEAL = {"density_03": 0.625, "density_m06": 0.25, "sqnr_db": 95.0,
+         "x1_peak_v": 0.24, "x2_peak_v": 0.075}
+
+
+def known_answer_misses(module, loop):
+    """Where a loop departs from the ideal loop's known answers."""
+    misses = []
+    for key, vin in (("density_03", 0.3), ("density_m06", -0.6)):
+        bits, _, _ = module.simulate(loop, np.full(256, vin))
+        if abs(bits.mean() - IDEAL[key]) > 1e-9:
+            misses.append(f"{key}: {bits.mean():.5f}")
+    sqnr = module.sndr_db(loop)
+    if abs(sqnr - IDEAL["sqnr_db"]) > 2:
+        misses.append(f"sqnr_db: {sqnr:.1f}")
+    x1_peak, x2_peak = module.dc_peaks(loop, 0.3)
+    for key, value in (("x1_peak_v", x1_peak), ("x2_peak_v", x2_peak)):
+        if abs(value / IDEAL[key] - 1) > 0.15:
+            misses.append(f"{key}: {value:.3f}")
+    return misses
+
+
+def patched_model(tmp_path, patch):
+    """The model module of a copy of model/ with a patch of tests/faults applied."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "model", copy / "model", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / patch)], check=True)
+    spec = importlib.util.spec_from_file_location(f"patched_{patch.split('.')[0]}", copy / "model" / "keisrmod_model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture(scope="module")
@@ -32,18 +68,19 @@ def test_ideal_peaks(ideal):
 
 
 def test_ideal_loop_has_no_misses(ideal):
-    assert model.known_answer_misses(ideal) == []
+    assert known_answer_misses(model, ideal) == []
 
 
 # FAULTS THAT MUST BE CAUGHT
 def test_doubled_c1_caught(ideal):
     doubled = replace(ideal, cint_f=ideal.cint_f / 2)
     assert doubled.c1 == pytest.approx(0.4)
-    assert model.known_answer_misses(doubled)
+    assert known_answer_misses(model, doubled)
 
 
-def test_swapped_phases_caught(ideal):
-    assert model.known_answer_misses(replace(ideal, swap_phases=True))
+def test_swapped_phases_caught(tmp_path):
+    swapped = patched_model(tmp_path, "model_swap_phases.patch")
+    assert known_answer_misses(swapped, swapped.ideal_loop())
 
 
 def test_dac_sign_follows_dout(ideal):
