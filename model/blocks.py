@@ -426,53 +426,52 @@ def opamp1_pair(printed, corner):
     return {"vlin_v": float(np.mean(ratios))}
 
 
-def line_at(time, value, start, stop, at):
-    """Value at time at of the least-squares line through value over [start, stop],
-    and the largest distance of a point in that span from the line."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 5:
-        raise BlockRunError(f"fewer than five points between {start:g} and {stop:g} s")
-    slope, offset = np.polyfit(time[window], value[window], 1)
-    misfit = float(np.max(np.abs(value[window] - (slope * time[window] + offset))))
-    return float(slope * at + offset), misfit
-
-
-def edge_steps(vectors, vdd, skip, settle=0.5e-6, span=3e-6, misfit=2e-3):
-    """Step in x1 across each clock edge, by DAC bit, over the lines fitted on either side.
+def edge_steps(vectors, vdd, skip, lag, settle=2e-6, margin=0.2e-6, misfit=0.5e-3):
+    """Step across each clock edge, by DAC bit, in the voltage of Cint's charge.
 
     At the falling edge phi1 ends and the DAC pulse begins; at the rising edge
-    the DAC pulse ends and phi1 begins. Each line is fitted from settle to
-    settle + span inside its phase and carried to the phase's own edge, so
-    that the dead time between phases adds no step. Pulses that begin before
-    skip are left out.
+    the DAC pulse ends and phi1 begins. Each phase's line of x1 is fitted from
+    settle after its start to margin before its end, once opamp1 has settled
+    from the edge, and is carried to the phase's own edges, so that the dead
+    time between phases adds no step. Pulses that begin before skip are left out.
+
+    While Cint's voltage ramps, x1 trails it by lag, one over opamp1's
+    unity-gain frequency in radians, as it does in the model, so a change of
+    slope s at an edge moves the lines apart by -s * lag with no charge at all.
+    That part is put back, and what is left is the charge of the switches.
     """
     time, x1 = vectors["time"], vectors["x1"]
     half = 0.5 * vdd
     p1_rise = crossings(time, vectors["v(p1)"], half, True)
     p1_fall = crossings(time, vectors["v(p1)"], half, False)
+
     steps = {(edge, bit): [] for edge in ("rise", "fall") for bit in (1, 0)}
     worst = 0.0
     for bit in (1, 0):
         pulse = vectors[f"v(p2b{bit})"]
-        for start, stop in zip(crossings(time, pulse, half, True), crossings(time, pulse, half, False)):
-            if stop < start:
-                raise BlockRunError(f"integrator1_edges: DAC pulse b{bit} falls before it rises")
-            if start < skip:
+        falls = crossings(time, pulse, half, False)
+        for start in crossings(time, pulse, half, True):
+            if start < skip or not np.any(falls > start):
                 continue
-            before = p1_fall[p1_fall < start]
+            stop = falls[falls > start][0]
+            before = p1_rise[p1_rise < start]
             after = p1_rise[p1_rise > stop]
-            if not before.size or not after.size or after[0] + settle + span > time[-1]:
+            if not before.size or not after.size or not np.any(p1_fall > after[0]):
                 continue
-            phi1_end, phi1_start = before[-1], after[0]
-            end_phi1, fit_a = line_at(time, x1, phi1_end - settle - span, phi1_end - settle, phi1_end)
-            start_dac, fit_b = line_at(time, x1, start + settle, start + settle + span, start)
-            end_dac, fit_c = line_at(time, x1, stop - settle - span, stop - settle, stop)
-            start_phi1, fit_d = line_at(time, x1, phi1_start + settle, phi1_start + settle + span, phi1_start)
-            worst = max(worst, fit_a, fit_b, fit_c, fit_d)
-            steps["fall", bit].append(start_dac - end_phi1)
-            steps["rise", bit].append(start_phi1 - end_dac)
+            phases = [(before[-1], p1_fall[p1_fall > before[-1]][0]), (start, stop),
+                      (after[0], p1_fall[p1_fall > after[0]][0])]
+            lines = []
+            for first, last in phases:
+                window = (time >= first + settle) & (time <= last - margin)
+                if np.count_nonzero(window) < 5:
+                    raise BlockRunError(f"integrator1_edges: fewer than five points in the phase from {first:g} s")
+                slope, offset = np.polyfit(time[window], x1[window], 1)
+                worst = max(worst, float(np.max(np.abs(x1[window] - slope * time[window] - offset))))
+                lines.append((slope, np.poly1d((slope, offset))))
+            (_, phi1_end), _, (next_start, _) = phases
+            (slope_a, line_a), (slope_b, line_b), (slope_c, line_c) = lines
+            steps["fall", bit].append(line_b(start) - line_a(phi1_end) + (slope_b - slope_a) * lag)
+            steps["rise", bit].append(line_c(next_start) - line_b(stop) + (slope_c - slope_b) * lag)
     if worst > misfit:
         raise BlockRunError(f"integrator1_edges: x1 is {worst * 1e3:.3g} mV off a straight line inside a phase")
     figures = {}
@@ -483,10 +482,10 @@ def edge_steps(vectors, vdd, skip, settle=0.5e-6, span=3e-6, misfit=2e-3):
     return figures
 
 
-def integrator1_edges(workdir, corner):
+def integrator1_edges(workdir, corner, ugf_hz):
     vectors = read_raw(Path(workdir) / "integrator1_edges.raw")
     # The reset opens at 3 us and the op-amp's outputs settle within a period
-    return edge_steps(vectors, corner["vdd"], skip=3e-6 + 2 * PERIOD)
+    return edge_steps(vectors, corner["vdd"], skip=3e-6 + 2 * PERIOD, lag=1 / (2 * math.pi * ugf_hz))
 
 
 # PHASE GENERATOR
@@ -705,13 +704,13 @@ def measure(workdir, header, netlist, corner):
         figures.update(opamp1_pair(pair.result(), corner))
         clocks.result()
         figures.update(phase_generator(workdir, corner))
-        edges.result()
-        figures.update(integrator1_edges(workdir, corner))
         figures.update(integrator2(workdir, second.result(), corner))
         figures.update(summer(weights.result(), corner))
         fine.result()
         figures.update(comparator(workdir / "comparator_fine.raw", corner))
         figures.update(held_phases(workdir, loop.result(), {phase: job.result() for phase, job in noise.items()}, figures))
+        edges.result()
+        figures.update(integrator1_edges(workdir, corner, figures["ugf_hz"]))
     finally:
         runner.close()
         # Run times, for the budget

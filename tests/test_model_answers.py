@@ -346,10 +346,10 @@ def test_phase_generator_dead_times_from_written_phases(tmp_path):
     assert found["dac1_width_s"] == pytest.approx(found["phi2_width_s"] - 10e-9, abs=0.3e-9)
 
 
-def edges_raw(path, steps, periods=10, ramp=0.24, drift=0.0):
+def edges_raw(path, steps, periods=10, ramp=0.24, drift=0.0, lag=0.0):
     """x1 of the edge deck: flat in phi1, a DAC ramp of -ramp (b1) or +ramp (b0)
-    on alternate periods, a drift in V/s, and the given steps at each edge,
-    keyed (edge, bit)."""
+    on alternate periods that x1 follows lag late, a drift in V/s, and the
+    given steps at each edge, keyed (edge, bit)."""
     begin = np.arange(periods) * PERIOD
     bit = np.arange(periods) % 2
     p1_start, p1_end = begin + 5e-9, begin + PERIOD / 2 - 4e-9
@@ -358,7 +358,7 @@ def edges_raw(path, steps, periods=10, ramp=0.24, drift=0.0):
     x1 = drift * time
     for k in range(periods):
         sign = -1 if bit[k] else 1
-        x1 += sign * ramp * np.clip((time - dac_start[k]) / (dac_end[k] - dac_start[k]), 0, 1)
+        x1 += sign * ramp * np.clip((time - lag - dac_start[k]) / (dac_end[k] - dac_start[k]), 0, 1)
         x1 += steps["fall", bit[k]] * (time >= dac_start[k])
         if k:
             x1 += steps["rise", bit[k - 1]] * (time >= p1_start[k])
@@ -371,16 +371,27 @@ def edges_raw(path, steps, periods=10, ramp=0.24, drift=0.0):
 def test_edge_steps_by_edge_and_bit(tmp_path):
     steps = {("rise", 1): 3e-3, ("rise", 0): -1e-3, ("fall", 1): 0.5e-3, ("fall", 0): -2e-3}
     vectors = edges_raw(tmp_path / "edges.raw", steps, drift=50.0)
-    found = blocks.edge_steps(vectors, CORNER["vdd"], skip=PERIOD)
+    found = blocks.edge_steps(vectors, CORNER["vdd"], skip=PERIOD, lag=0.0)
     for (edge, bit), value in steps.items():
         assert found[f"inject_{edge}_b{bit}_v"] == pytest.approx(value, abs=20e-6), (edge, bit)
+
+
+def test_edge_steps_take_out_opamp1_lag(tmp_path):
+    # A ramp of 0.24 V over 4.9 us that x1 follows 0.3 us late moves the lines by 14.8 mV
+    steps = {("rise", 1): 1e-3, ("rise", 0): 0.0, ("fall", 1): 0.0, ("fall", 0): -0.5e-3}
+    vectors = edges_raw(tmp_path / "edges.raw", steps, lag=0.3e-6)
+    found = blocks.edge_steps(vectors, CORNER["vdd"], skip=PERIOD, lag=0.3e-6)
+    for (edge, bit), value in steps.items():
+        assert found[f"inject_{edge}_b{bit}_v"] == pytest.approx(value, abs=20e-6), (edge, bit)
+    found = blocks.edge_steps(vectors, CORNER["vdd"], skip=PERIOD, lag=0.0)
+    assert found["inject_fall_b1_v"] == pytest.approx(0.24 * 0.3e-6 / (PERIOD / 2 - 7e-9), rel=0.01)
 
 
 def test_edge_steps_need_three_of_each(tmp_path):
     steps = {("rise", 1): 3e-3, ("rise", 0): -1e-3, ("fall", 1): 0.5e-3, ("fall", 0): -2e-3}
     vectors = edges_raw(tmp_path / "edges.raw", steps, periods=6)
     with pytest.raises(blocks.BlockRunError, match="fewer than three"):
-        blocks.edge_steps(vectors, CORNER["vdd"], skip=PERIOD)
+        blocks.edge_steps(vectors, CORNER["vdd"], skip=PERIOD, lag=0.0)
 
 
 def test_edge_steps_refuse_a_bent_phase(tmp_path):
@@ -388,12 +399,12 @@ def test_edge_steps_refuse_a_bent_phase(tmp_path):
     vectors = edges_raw(tmp_path / "edges.raw", steps)
     vectors["x1"] = vectors["x1"] + 0.05 * np.sin(2 * math.pi * vectors["time"] / (0.3 * PERIOD))
     with pytest.raises(blocks.BlockRunError, match="off a straight line"):
-        blocks.edge_steps(vectors, CORNER["vdd"], skip=PERIOD)
+        blocks.edge_steps(vectors, CORNER["vdd"], skip=PERIOD, lag=0.0)
 
 
 def test_edge_steps_refuse_a_missing_raw_file(tmp_path):
     with pytest.raises(blocks.BlockRunError, match="no such file"):
-        blocks.integrator1_edges(tmp_path, CORNER)
+        blocks.integrator1_edges(tmp_path, CORNER, 1e6)
 
 
 def test_from_blocks_carries_the_injection():

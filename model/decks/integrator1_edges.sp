@@ -49,7 +49,7 @@ vjn odn x1n 0
 .control
 set num_threads=1
 save x1p x1n p1 p2 p2b1 p2b0
-tran 10n 138u
+tran 20n 88u
 let x1 = v(x1p) - v(x1n)
 set filetype=ascii
 write integrator1_edges.raw x1 p1 p2 p2b1 p2b0
