@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -150,7 +151,7 @@ def input_noise(loop, periods, seed):
 
 
 # TIME STEPPING
-@njit(cache=False)
+@njit(cache=False, nogil=True)
 def _opamp1_step(x1, u, error, dt, wt, vlin, vos1, a1, x1max):
     """opamp1 over one time step: one pole with the pair's tanh compression,
     backward Euler in x1 about the compressed slope, clipped at the swing."""
@@ -161,7 +162,7 @@ def _opamp1_step(x1, u, error, dt, wt, vlin, vos1, a1, x1max):
     return min(max(x1, -x1max), x1max)
 
 
-@njit(cache=False)
+@njit(cache=False, nogil=True)
 def _run(vin, noise, phi1, dac1, dac0, rin, rdac1, rdac0, cint, a1, wt, vlin, vos1, x1max,
          r2, c2, a2, x2max, w1, w2, cmp_off, cmp_hyst, vref, rise, fall, inject_rise, inject_fall,
          x1_start, x2_start):
@@ -371,10 +372,17 @@ def averaged_db(powers, amplitude, reference):
     return mean, worst
 
 
+THREADS = 2                       # sine runs at once; the time loop releases the GIL
+
+
 def sine_runs(loop, amplitude, runs=SINE_RUNS, periods=65536):
     """Signal and noise powers of each fixed sine run, in the order of runs."""
-    return [band_powers(sine_run(loop, amplitude, periods, signal_bin, seed=seed, phase=phase), signal_bin)
-            for signal_bin, phase, seed in runs]
+    def one(run):
+        signal_bin, phase, seed = run
+        return band_powers(sine_run(loop, amplitude, periods, signal_bin, seed=seed, phase=phase), signal_bin)
+
+    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+        return list(pool.map(one, runs))
 
 
 def averaged_sndr_db(loop, runs=SINE_RUNS, amplitude=FULL_SCALE / 2):

@@ -3,6 +3,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
@@ -33,10 +34,9 @@ def curves(loop, folder, bits):
             for f, p in zip(freq[keep], power[keep])]
     write_csv(folder / "spectrum.csv", ["freq_hz", "dbfs"], rows)
 
-    rows = []
-    for dbfs in AMPLITUDES_DBFS:
-        amplitude = model.FULL_SCALE * 10 ** (dbfs / 20)
-        rows.append((dbfs, f"{model.sndr_db(loop, amplitude):.2f}"))
+    with ThreadPoolExecutor(max_workers=model.THREADS) as pool:
+        sndr = pool.map(lambda dbfs: model.sndr_db(loop, model.FULL_SCALE * 10 ** (dbfs / 20)), AMPLITUDES_DBFS)
+        rows = [(dbfs, f"{value:.2f}") for dbfs, value in zip(AMPLITUDES_DBFS, sndr)]
     write_csv(folder / "sndr_curve.csv", ["input_dbfs", "sndr_db"], rows)
 
     rows = [(vin, f"{model.ones_density(loop, vin, periods=4096):.5f}") for vin in DC_INPUTS]
