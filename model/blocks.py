@@ -55,6 +55,10 @@ REQUIRED = {
     "k1_over_k2": "positive",
     "cmp_offset_v": "any",
     "cmp_hysteresis_v": "any",
+    "inject_rise_b1_v": "any",
+    "inject_rise_b0_v": "any",
+    "inject_fall_b1_v": "any",
+    "inject_fall_b0_v": "any",
     "c1": "positive",
     "c2": "positive",
 }
@@ -388,9 +392,14 @@ def integrator1_dc(dc, dac, corner):
         figures[f"rdac{bit}_ohm"] = 0.5 * (top + bottom) + switch
     figures["rdac_ohm"] = 0.5 * (figures["rdac1_ohm"] + figures["rdac0_ohm"])
 
-    # In unity feedback the output difference is the offset that adds to v(vgp) - v(vgn)
-    figures["vos1_v"] = get("integrator1_dc", "offset_x1p") - get("integrator1_dc", "offset_x1n")
+    figures["vos1_v"] = opamp1_offset(dc)
     return figures
+
+
+def opamp1_offset(printed):
+    """In unity feedback the output difference is the offset that adds to v(vgp) - v(vgn)."""
+    where = "integrator1_dc"
+    return printed_value(printed, "offset_x1p", where) - printed_value(printed, "offset_x1n", where)
 
 
 def integrator1_tran(workdir, corner):
@@ -415,6 +424,68 @@ def opamp1_pair(printed, corner):
             raise BlockRunError(f"{where}: {node} at {get(f'pair_{node}')} V is at a rail")
     ratios = [2 * get(f"pair_id{k}") / get(f"pair_gm{k}") for k in (1, 2)]
     return {"vlin_v": float(np.mean(ratios))}
+
+
+def edge_steps(vectors, vdd, skip, lag, settle=2e-6, margin=0.2e-6, misfit=0.5e-3):
+    """Step across each clock edge, by DAC bit, in the voltage of Cint's charge.
+
+    At the falling edge phi1 ends and the DAC pulse begins; at the rising edge
+    the DAC pulse ends and phi1 begins. Each phase's line of x1 is fitted from
+    settle after its start to margin before its end, once opamp1 has settled
+    from the edge, and is carried to the phase's own edges, so that the dead
+    time between phases adds no step. Pulses that begin before skip are left out.
+
+    While Cint's voltage ramps, x1 trails it by lag, one over opamp1's
+    unity-gain frequency in radians, as it does in the model, so a change of
+    slope s at an edge moves the lines apart by -s * lag with no charge at all.
+    That part is put back, and what is left is the charge of the switches.
+    """
+    time, x1 = vectors["time"], vectors["x1"]
+    half = 0.5 * vdd
+    p1_rise = crossings(time, vectors["v(p1)"], half, True)
+    p1_fall = crossings(time, vectors["v(p1)"], half, False)
+
+    steps = {(edge, bit): [] for edge in ("rise", "fall") for bit in (1, 0)}
+    worst = 0.0
+    for bit in (1, 0):
+        pulse = vectors[f"v(p2b{bit})"]
+        falls = crossings(time, pulse, half, False)
+        for start in crossings(time, pulse, half, True):
+            if start < skip or not np.any(falls > start):
+                continue
+            stop = falls[falls > start][0]
+            before = p1_rise[p1_rise < start]
+            after = p1_rise[p1_rise > stop]
+            if not before.size or not after.size or not np.any(p1_fall > after[0]):
+                continue
+            phases = [(before[-1], p1_fall[p1_fall > before[-1]][0]), (start, stop),
+                      (after[0], p1_fall[p1_fall > after[0]][0])]
+            lines = []
+            for first, last in phases:
+                window = (time >= first + settle) & (time <= last - margin)
+                if np.count_nonzero(window) < 5:
+                    raise BlockRunError(f"integrator1_edges: fewer than five points in the phase from {first:g} s")
+                slope, offset = np.polyfit(time[window], x1[window], 1)
+                worst = max(worst, float(np.max(np.abs(x1[window] - slope * time[window] - offset))))
+                lines.append((slope, np.poly1d((slope, offset))))
+            (_, phi1_end), _, (next_start, _) = phases
+            (slope_a, line_a), (slope_b, line_b), (slope_c, line_c) = lines
+            steps["fall", bit].append(line_b(start) - line_a(phi1_end) + (slope_b - slope_a) * lag)
+            steps["rise", bit].append(line_c(next_start) - line_b(stop) + (slope_c - slope_b) * lag)
+    if worst > misfit:
+        raise BlockRunError(f"integrator1_edges: x1 is {worst * 1e3:.3g} mV off a straight line inside a phase")
+    figures = {}
+    for (edge, bit), values in steps.items():
+        if len(values) < 3:
+            raise BlockRunError(f"integrator1_edges: {len(values)} {edge} edges with DAC bit {bit}, fewer than three")
+        figures[f"inject_{edge}_b{bit}_v"] = float(np.mean(values))
+    return figures
+
+
+def integrator1_edges(workdir, corner, ugf_hz):
+    vectors = read_raw(Path(workdir) / "integrator1_edges.raw")
+    # The reset opens at 3 us and the op-amp's outputs settle within a period
+    return edge_steps(vectors, corner["vdd"], skip=3e-6 + 2 * PERIOD, lag=1 / (2 * math.pi * ugf_hz))
 
 
 # PHASE GENERATOR
@@ -494,6 +565,12 @@ def comparator_trips(raw, corner):
     decisions = np.interp(edges + PERIOD / 4, time, vectors["v(q)"]) > 0.5 * vdd
     # The first two decisions, far below the ramp, clear q
     return trip_points(inputs[2:], decisions[2:])
+
+
+def comparator(raw, corner):
+    """Offset and hysteresis from the trip points of a ramp up and down."""
+    trip_up, trip_down = comparator_trips(raw, corner)
+    return {"cmp_offset_v": 0.5 * (trip_up + trip_down), "cmp_hysteresis_v": trip_up - trip_down}
 
 
 # HELD PHASES
@@ -608,6 +685,7 @@ def measure(workdir, header, netlist, corner):
             hints, _ = integrator1_hints(workdir, f"b{bit}")
             dac[bit] = runner.submit("integrator1_dac", {"NODESET": hints, "BIT": vdd * bit}, name=f"integrator1_dac_b{bit}")
         clocks = runner.submit("phasegen", {"NODESET": hints})
+        edges = runner.submit("integrator1_edges", {"NODESET": hints})
         second_start.result()
         hints, _ = start_hints(workdir, "int2", ("v(x2p)", "v(x2n)", "v(xint.vgp)", "v(xint.vgn)"))
         second = runner.submit("integrator2", {"NODESET": hints})
@@ -629,20 +707,24 @@ def measure(workdir, header, netlist, corner):
         figures.update(integrator2(workdir, second.result(), corner))
         figures.update(summer(weights.result(), corner))
         fine.result()
-        trip_up, trip_down = comparator_trips(workdir / "comparator_fine.raw", corner)
-        figures["cmp_offset_v"] = 0.5 * (trip_up + trip_down)
-        figures["cmp_hysteresis_v"] = trip_up - trip_down
+        figures.update(comparator(workdir / "comparator_fine.raw", corner))
         figures.update(held_phases(workdir, loop.result(), {phase: job.result() for phase, job in noise.items()}, figures))
+        edges.result()
+        figures.update(integrator1_edges(workdir, corner, figures["ugf_hz"]))
     finally:
         runner.close()
         # Run times, for the budget
         lines = [f"{name} {seconds:.1f} s" for name, seconds in sorted(runner.seconds.items(), key=lambda item: -item[1])]
         (workdir / "blocks_times.txt").write_text("\n".join(lines) + "\n")
 
-    # Loop coefficients
-    figures["c1"] = PERIOD / (2 * figures["rdac_ohm"] * figures["cint_f"])
-    figures["c2"] = PERIOD / (figures["r2_ohm"] * figures["c2_f"])
+    figures.update(coefficients(figures))
     return check(figures)
+
+
+def coefficients(figures):
+    """Loop coefficients c1 = T/(2 Rdac Cint) and c2 = T/(R2 C2)."""
+    return {"c1": PERIOD / (2 * figures["rdac_ohm"] * figures["cint_f"]),
+            "c2": PERIOD / (figures["r2_ohm"] * figures["c2_f"])}
 
 
 def corner_from_environment():
