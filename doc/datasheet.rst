@@ -57,6 +57,21 @@ The ones density of DOUT is 0.5 + Vin/2.4 V. After EN rises, the integrators
 are held in reset for four clock periods after the two-flop synchroniser, and
 DOUT stays low until the reset is released.
 
+Power-up
+--------
+
+EN may be tied to VDD. A power-on detector inside the macro clears the
+control logic until the supply is above about 1.45 V (1.45 to 1.54 V over the
+corners, with 130 to 200 mV of hysteresis) and the bias current is at least
+about half its nominal value, so the integrators stay in reset through the
+ramp whatever state the flops power up in. The four-period hold then starts
+once the clock runs. A dip of the supply to 0.6 V clears the logic again, and
+the macro starts afresh when the supply returns. While the reset is closed,
+the first integrator's virtual grounds are shorted together and its outputs
+together, so the op-amp cannot hold a state with both outputs at the supply.
+From such a start the integrator needs about ten periods at ss before its
+common mode settles, which the power-up sequence covers.
+
 Operating conditions
 --------------------
 
@@ -94,9 +109,11 @@ leaves an end error of about 1.8 V/N at the input. The offset follows as
 (0.5 - density) x 2.4 V. The search takes the sign from code 0, sets the five
 size bits from the top, and ends on the better of its last code and the next
 larger one, so the residual is within half a step plus the drift of the step.
-The same procedure is run on the behavioural model for every mismatch sample,
-and the transistor DC bench confirms the chosen code at 27 C and 1.8 V and at
-the four supply and temperature ends.
+The same procedure is run for every mismatch sample on the behavioural loop
+with the plan's coefficients and the sample's own c1, offset at code 0 and
+step at code +16, all three measured on transistors by the DC bench in the
+sample's own session. The DC bench then confirms the chosen code at 27 C and
+1.8 V and at the four supply and temperature ends.
 
 Performance
 -----------

@@ -334,9 +334,12 @@ Behavioural model and trim
   point without op-amp gain, although the .op just accepted was sound. Fix:
   each phase's noise runs in its own deck, which checks its signal gain
   against 1/(2 pi f R Cint) within 25%.
-- integrator1_loop finds no DC point in phi1 at tt, 27 C (the locked rows run
+- integrator1_loop found no DC point in phi1 at tt, 27 C (the locked rows run
   it at -20 and 85 C only). The model's own loop deck, without the hints,
-  converges at every corner.
+  converges at every corner. With the live-sweep check of the held-phase
+  benches, a run at tt, 27 C on commit f4fea15 gave 77.3 and 71.5 degrees
+  in both phases, and the crossing ss, 1.98 V, -20 C (X1) gave 81.8 and
+  75.1 degrees. The crossing X5 still gives none.
 - In the trim bench, ``load`` of a missing rawfile only prints "no data
   read" and the deck carried on, so a failed search would have been
   confirmed at the previous code. Fix: a placeholder code is set in the

@@ -277,3 +277,163 @@ README's commands tried on a fresh clone.
        .ci/run calls ``make test``.
      - CI itself, on a fresh clone with an empty HOME.
      - fixed
+
+Review of the built specification
+---------------------------------
+
+Held after every binding row was met. The macro was read four times, each
+time for one kind of fault: in the circuits, in the model and its figures, in
+the layout, and in the project's files. The runs were a clean-clone CI run,
+the whole macro from a 100 us supply ramp with EN tied to VDD at ss and ff,
+the model at tt and ss with its SNDR and DR recomputed by other FFT code,
+slips of the model's code tried on copies, Magic's antenna check, and area
+and metal-density scripts on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - From a supply ramp with EN tied to VDD, the reset pulsed while VDD was
+       at 1.35 V at ff and never rose at ss, because nothing cleared the
+       flops. With the reset closed, the first op-amp also held both outputs
+       at VDD from a start there (ss and ff).
+     - serious
+     - A detector cell (por) clears the logic until the supply is above
+       about 1.45 V and the bias current flows, and the reset then holds four
+       periods. The reset shorts vgp to vgn and x1p to x1n, so the resistors
+       hold the input common mode at 0.6 V.
+     - power_up (whole macro from zero with uic, EN tied high through 1 kOhm,
+       ss and ff, the late clock at ff, a dip to 0.6 V in both) with rows on
+       the supply and bias at each release and the density after each. por
+       with rows on trip, hysteresis, dip and current. integrator1_latch with
+       the row integrator1_reset_cm, which the old reset missed at ss
+       (+0.81 V) and ff (+0.99 V). The logic benches start the flops unknown.
+     - CISTATE1
+   * - 2
+     - The model's one comparison is blind: at +0.3 V the density reads
+       0.62500 with the summer swapped, noise x100, C2 halved, opamp2's gain
+       at 10 or 20 mV of comparator offset, and no transistor run used the
+       rated range.
+     - serious
+     - The model carries the phase-edge charge, measured by a block run. The
+       modulator prints x1 and x2 rms, the range bench runs +0.9 V and -0.9 V
+       at ss, and the model prints the same figures with its own spread.
+     - Goals on x1 and x2 rms against the model at each corner and at both
+       range ends, on the range densities, and on the range peaks against
+       the swings that the block runs measure. The summer swap, tried on a
+       copy of the model's loop, misses the x2 agreement by 77% at tt and
+       340% or more at ss. Noise x100 and opamp2's gain at 10 stay inside
+       the bands.
+     - CISTATE2
+   * - 3
+     - Over 8 signal frequencies, phases and seeds at ss the dynamic range
+       spans 89.9 to 96.0 dB, and the figure of 92.6 dB was one run.
+     - serious
+     - sndr_db and dr_db are power means of the in-band noise over 8 fixed
+       runs, and the worst run is printed beside each.
+     - The model bench, with the spread of the runs drawn in the datasheet.
+     - CISTATE3
+   * - 4
+     - 14 slips of the model's code (a doubled SNDR, a DR against 2.4 V,
+       flicker without its square root, block reductions and the time loop)
+       left every test passing.
+     - serious
+     - Known-answer tests: a synthetic stream of known SNDR, the DR of a
+       known floor, the noise band-power ratio, signed density shifts from an
+       offset and a DAC-width error, block reductions on rawfiles written by
+       the test, and worst-of-two picks in both orders.
+     - tests/test_model_answers.py and tests/test_model.py, each slip tried
+       on a copy and caught.
+     - fixed
+   * - 5
+     - Magic's antenna check found four met3 violations (625 to 1224 against
+       400) at the trim switches, and signoff does not check antennas on a
+       drawn block.
+     - serious
+     - A diode_pw2nd_05v5 on each trim line, in the schematic too.
+     - The antenna bench of signoff/sr_integrator.toml (Magic's check, which
+       fails unless it finishes on the netlist's own devices) and its row
+       antenna_violations. A 'tool:' row in signoff/pending says that signoff
+       does not check antennas.
+     - CISTATE5
+   * - 6
+     - No fill blocking over the core, and nothing above Cint's virtual
+       grounds on met5, where a chip strap would add about 25 fF to one
+       side.
+     - serious
+     - Fill blocks on diffusion, poly and met1 to met5, each clear of its
+       own layer's shapes. The virtual grounds are on met4 under a grounded
+       met5 plate.
+     - tests/test_layout_gds.py reads the GDS for each block and the plate.
+       On met4, 67 gaps of 1031 um2 stay open, because a block there moved
+       vgn by 1.1% in Magic's extraction, and stand in signoff/pending.
+     - met4 gaps open
+   * - 7
+     - Matching was drawn but untested, and db coupled 13 fF to x1p in the
+       bus.
+     - minor
+     - A ground track between db and x1p, whole-length ground tracks.
+     - tests/test_layout_match.py: A and B centroids for Cint, the input
+       pair, both resistor chains and the trim groups, virtual-ground
+       imbalance (0.16%), phase-line coupling (0.60 fF at most) and DAC-node
+       coupling on the extracted netlist.
+     - fixed
+   * - 8
+     - scripts/mismatch_record.py judged again what signoff judges, with its
+       own copy of signoff's error patterns, and crossings/run.sh decided
+       pass and fail by itself.
+     - minor
+     - Both records quote signoff's verdicts and values and add only
+       statistics and run times. The crossed-corner configuration includes
+       signoff/keisrmod.toml, so its runs are judged by the same rows.
+     - tests/test_mismatch_record.py. The committed records are from the
+       earlier scripts and are not regenerated yet.
+     - fixed, records older
+   * - 9
+     - swap_phases in the model existed only so that a test could plant
+       swapped phases.
+     - minor
+     - tests/faults/model_swap_phases.patch, applied by a test to a copy.
+     - tests/test_model.py.
+     - fixed
+   * - 10
+     - Operating-point figures were printed from rejected points, and
+       core_loop fed the core from ideal current sources and controlled phase
+       sources.
+     - minor
+     - Figures only from accepted points. core_loop takes the integrator
+       with the bias cell, phase generator and next stages.
+     - integrator1_loop, integrator1_noise, trim_dac_loop and core_loop.
+       The live-sweep check added here also fixed ss, 85 C, where an ac sweep
+       had rebuilt its own point by transient fallback.
+     - CISTATE10
+   * - 11
+     - The tester's search ran on the ideal loop.
+     - minor
+     - The search runs on a loop with the sample's own c1 from the slope
+       check, its offset and its step.
+     - tests/test_tester_trim.py and the trim bench.
+     - CISTATE11
+   * - 12
+     - Benches copied their loads from the cells, and the copies had drifted
+       (R2, Ra and Cint).
+     - minor
+     - The benches instantiate the second integrator, summer, comparator and
+       trim DAC cells. The integrator's own network is one file.
+     - tests/test_network_sizes.py compares that file with the cell.
+     - fixed
+   * - 13
+     - The documents disagreed on the modulator's run time, on the model's
+       hints, and left out the phi1 point at tt, 27 C.
+     - minor
+     - The documents take their figures from the clean-clone CI run of the
+       final code and name it.
+     - This table, the README and the datasheet.
+     - fixed

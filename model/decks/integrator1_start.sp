@@ -5,10 +5,11 @@ first integrator start-up from EN low with the reset asserted, for the operating
 .include @ROOT@/benches/integrator1_fixture.spice
 
 * SUPPLY, RESETS AND TRIM CODE 0
-* Asserted reset has a second DC state, with both outputs and virtual grounds
-* near vdd, which a cold .op finds at tt. The state reached here from EN low
-* gives every other integrator deck its .nodeset hints. At ss and -20 C it
-* takes 60 us to settle, so the run lasts 80 us.
+* The state reached here from EN low gives every other integrator deck its
+* .nodeset hints. The reset shorts the virtual grounds together and the
+* outputs together, so the virtual grounds' common mode settles through the
+* resistors and Cint, not through the op-amp. At 80 us it still moved 3.8 mV
+* a microsecond at tt and 12 mV at ss, so the run lasts 240 us.
 vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 vrst rstsrc 0 {vdd}
@@ -45,7 +46,7 @@ vjn odn x1n 0
 
 .control
 set num_threads=1
-tran 100n 80u 79u
+tran 100n 240u 239u
 set filetype=ascii
 write @RAW@
 .endc

@@ -16,6 +16,7 @@ Its first integrator is a time-interleaved switched-resistor integrator. The inp
                                                                                  ▼
  CLK ──[ phasegen ]──► φ1, φ2, φ2·DOUT, φ2·~DOUT              [ StrongARM + SR latch ] ── b
  EN, CLK, b ──[ keisrmod_ctrl ]──► DOUT, integrator reset      EN ──[ bias ]──► every block
+ VDD, bias copy ──[ por ]──► por_n ──► keisrmod_ctrl (clears it until the supply and the bias are up)
 ```
 
 ## Results
@@ -68,39 +69,50 @@ CI took 27.9 minutes, against an aim of 30, while a 200-seed mismatch run shared
 
 ## The drawn core
 
-sr_integrator measures 406.6 µm by 559.0 µm (0.227 mm², against the plan's 0.06 mm²). The picture below is made by `make plots` from the layout.
+sr_integrator measures 406.6 µm by 559.8 µm (0.228 mm², against the plan's 0.06 mm²). The picture below is made by `make plots` from the layout, with the fill-block layers hidden.
 
 ![sr_integrator layout](doc/sr_integrator_layout.png)
 
-- Cint is a 4 by 4 checkerboard of its sixteen 3.05 pF units inside a ring of twenty grounded dummies, with the virtual grounds on met5 and the outputs on met2.
+- Cint is a 4 by 4 checkerboard of its sixteen 3.05 pF units inside a ring of twenty grounded dummies. The virtual grounds are collected on met4 outside the dummy ring, under a grounded met5 plate that covers the array, and the outputs run on met2.
 - Rin and Rdac are each an array of ten series units a side, interleaved with the other side (ABBA) between end dummies.
 - opamp1's input pair is two rows of ten fingers (AABBBBAA over BBAAAABB) in a well of its own tied to the tail, with dummy fingers at the ends; the folding and output sinks alternate pairwise.
 - The trim DAC's 31 unit sources and 16 reference diodes sit in a 4 by 12 array, point-symmetric about its centre, inside a ring of dummies.
-- The virtual-ground tracks are equal in length (160 µm) and each runs between two ground tracks, and grounded met3 runs between each switch's phase stub and its virtual-ground stub.
+- The virtual-ground tracks are equal in length (160 µm) and each runs between two ground tracks, and grounded met3 runs between each switch's phase stub and its virtual-ground stub. Every ground track of the bus runs its whole length, and one separates db from x1p.
+- The reset switches short vgp to vgn and x1p to x1n, so that the resistors hold the op-amp's input common mode at 0.6 V while the reset is closed.
+- Each trim line carries a diode_pw2nd_05v5 antenna diode at the trim DAC, which Magic's antenna check needs on the long met3 tracks from TRIM0 to TRIM3.
+- The kit's fill-block layers cover the core on diffusion, poly and met1 to met5, each kept clear of its own layer's shapes, because Magic reads a block as metal that shields a wire's side. On met4, 67 narrow gaps (1031 µm², most of them between Cint's top plates) stay open, since blocking them moved vgn by 1.1% in the extraction. That is listed in signoff/pending.
 
 The devices come from the PDK's Magic generators (layout/devices.tcl and one device list a block), and klayout.db scripts place and wire them (layout/opamp1.py, layout/trim_dac.py and layout/sr_integrator.py, which imports the other two). `make layout` writes build/gds/sr_integrator.gds.
 
+`make test` also checks the drawing. tests/test_layout_gds.py reads the GDS for the fill blocks and the met5 plate. tests/test_layout_match.py takes Magic's flat extraction and signoff's extracted netlist (`make extractions`) and checks that the A and B centroids coincide for Cint, the input pair, both resistor chains and the trim groups, that the virtual grounds' capacitances differ by at most 1%, that each phase line couples at most 1 fF to a virtual ground, and that the DAC nodes couple to x1p and x1n alike. signoff does not check antennas on a drawn block, so the antenna bench of signoff/sr_integrator.toml runs Magic's check on the flattened core, and fails unless the check finishes on the netlist's own devices.
+
 ## Crossed corners
 
-Every block's benches were also run once outside CI at five crossings of process, supply, temperature and passives, and the modulator at slow, 85 C and 1.62 V (`make crossings`, record in crossings/record.md). Every block worked except the first integrator's held-phase bench at the two slow, cold crossings, whose operating point does not converge there. doc/design_notes.rst gives the table and the cause.
+Every block's benches were also run once outside CI at five crossings of process, supply, temperature and passives, and the modulator at slow, 85 C and 1.62 V (`make crossings`). The committed record, crossings/record.md, is from commit dc3205c and the earlier version of crossings/run.sh, which judged the runs itself. The script now quotes signoff's own verdicts, since crossings/keisrmod.toml includes signoff/keisrmod.toml and its rows, but the crossings have not been run again with it. In that record every block worked except the first integrator's held-phase bench at the two slow, cold crossings. With the held-phase benches' live-sweep check, single runs on commit f4fea15 gave margins at the first of them (ss, 1.98 V, -20 C: 81.8 and 75.1 degrees) and at tt, 27 C (77.3 and 71.5 degrees), and still none at ss, 1.62 V, -20 C with low passives. doc/design_notes.rst gives the table and the causes.
 
 ## The behavioural model
 
 model/keisrmod_model.py is the loop in the time domain, 512 steps a clock period, with numba. It carries the input and DAC resistors with their switches and the phase widths and dead times of the phase generator, so a phase-width error or an edge asymmetry of the DAC moves the density as it does on silicon. opamp1 is one pole at its measured unity-gain frequency in the integrator, with its DC gain and its input pair's tanh compression. Integrator 2 has its finite gain, and each integrator is clipped at the swing measured at that corner. The comparator has its offset and hysteresis, and the circuit noise of the held-phase .noise runs is shaped (white plus flicker) into an input sequence with a fixed seed.
 
-The model bench (`model`, run by `build/venv/bin/python model/run.py`) first makes the block runs in model/blocks.py, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn core enters as extracted: the resistors, Cint and the op-amp offset with the reset closed, opamp1's loop gain and the noise in each held phase, the phase generator's widths, R2, C2, opamp2's gain and both swings, the summing resistors and the comparator's trip points. It then prints the coefficients it measured and every figure, and writes the spectrum, SNDR and density curves that the datasheet draws. It takes about 4 minutes a corner. No value is typed in from an earlier run.
+The switches' charge at each phase edge is measured by a block run of its own (model/decks/integrator1_edges.sp): a line is fitted to x1 in each phase, opamp1's lag is put back from its measured unity-gain frequency, and what is left is a step of x1 for each edge and each DAC bit, which the model adds at the edge. It comes to 0.1 to 0.9 mV, so it moves the rms states by a few per cent and does not close the gap of the x1 peaks.
+
+The model bench (`model`, run by `build/venv/bin/python model/run.py`) first makes the block runs in model/blocks.py, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn core enters as extracted: the resistors, Cint and the op-amp offset with the reset closed, opamp1's loop gain and the noise in each held phase, the phase-edge steps, the phase generator's widths, R2, C2, opamp2's gain and both swings, the summing resistors and the comparator's trip points. It then prints the coefficients it measured and every figure. The SNDR and the dynamic range are power means of the in-band noise over eight fixed runs (signal frequency, phase and seed), with the worst run printed beside each. The rms of x1 and x2 at +0.3 V and at ±0.9 V are means of six fixed runs, printed with their spread, and are held against the transistors' by goals whose bands are three times the largest spread. The bench writes the spectrum, SNDR, density and sine-run curves that the datasheet draws. No value is typed in from an earlier run.
+
+The rms comparison is what the density cannot see. With the summing resistors swapped on a copy of the model's measured loop, the x2 rms missed the transistors' by 77% at tt and by 340% or more at ss, while the density still read 0.625. Noise a hundred times too high and opamp2's gain at 10 stay inside the bands.
 
 ## Trimming
 
-The trim bench runs, for every mismatch sample, one ngspice session on the extracted core. It measures the offset at code 0 and the step at code +16 with the DC offset bench, hands both to the tester's search on the model (model/tester_trim.py), and confirms the code that the search chose at 27 C and 1.8 V and at the four supply and temperature ends. The search is the one a tester runs: inputs at common mode, the bit stream averaged over a sinc2 window of two 8,192-period boxcars, the sign from code 0, five bits from the top, and the better of the last code and the next. `make mismatch` runs the trim bench and opamp1_gain over 200 fixed seeds and writes mismatch/record.md (generated by scripts/mismatch_record.py, failures included). The record of commit 269afc9 (the trim bench, the model's search and opamp1 unchanged since) holds 200 complete samples of each. The offset at code 0 has a mean of 0.58 mV and a sigma of 1.66 mV (-3.04 to 4.63 mV). After trim every sample is within 1.0 mV, and 199 of 200 are within the 0.5 mV stretch; the worst, sample 111, reads 0.589 mV at -20 C and 1.62 V, because its step at code -4 is not four times the step measured at code +16, which the search assumes. The first op-amp's DC gain is at least 105.0 dB on every sample at both temperature ends.
+The trim bench runs, for every mismatch sample, one ngspice session on the extracted core. It measures the offset at code 0, the step at code +16 and c1 (the slope check) with the DC offset bench, hands all three to the tester's search on the model (model/tester_trim.py), and confirms the code that the search chose at 27 C and 1.8 V and at the four supply and temperature ends. The search runs on the plan's loop with the sample's own c1, offset and step. Block runs are not repeated for each sample, so the other coefficients keep their design values. The search is the one a tester runs: inputs at common mode, the bit stream averaged over a sinc2 window of two 8,192-period boxcars, the sign from code 0, five bits from the top, and the better of the last code and the next. `make mismatch` runs the trim bench and opamp1_gain over 200 fixed seeds and writes mismatch/record.md with scripts/mismatch_record.py, which quotes signoff's table and values and adds only statistics. The committed record is older. It was written on commit 269afc9 by the earlier version of the script, before the reset repair, the antenna diodes and the search on the sample's own c1, and has not been made again. It holds 200 complete samples of each. The offset at code 0 has a mean of 0.58 mV and a sigma of 1.66 mV (-3.04 to 4.63 mV). After trim every sample is within 1.0 mV, and 199 of 200 are within the 0.5 mV stretch; the worst, sample 111, reads 0.589 mV at -20 C and 1.62 V, because its step at code -4 is not four times the step measured at code +16, which the search assumes. The first op-amp's DC gain is at least 105.0 dB on every sample at both temperature ends.
 
 ## Control logic
 
-rtl/keisrmod_ctrl.sv is checked by a self-checking Icarus testbench against a reference model of its behaviour (benches/logic/keisrmod_ctrl_tb.sv, with EN dropped and raised five times close to clock edges) and by a reset test that counts unknown outputs (benches/logic/keisrmod_ctrl_reset_tb.sv). `make flow` runs the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) with slow and fast corners, and times each corner alone with a 5% derate (flow/sta.tcl). Both are command benches of the sign-off.
+The power-on clear comes from cells/por.spice. It compares a fifth of (VDD − Vsg)/R_S with a copy of the bias current, with about 130 to 200 mV of hysteresis, and also requires the bias current to be at least about half its nominal value. Its output, por_n, joins EN on every asynchronous clear of the logic, so the integrators stay in reset until the supply is above about 1.45 V and the bias is up, and then for four periods after the synchroniser. It draws 0.5 to 1.1 µA. A dip of the supply to 0.6 V clears the logic again.
+
+rtl/keisrmod_ctrl.sv is checked by a self-checking Icarus testbench against a reference model of its behaviour (benches/logic/keisrmod_ctrl_tb.sv, with EN dropped and raised five times close to clock edges, the flops started unknown and cleared by por_n alone, and supply dips) and by a reset test that counts unknown outputs (benches/logic/keisrmod_ctrl_reset_tb.sv). `make flow` runs the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) with slow and fast corners, and times each corner alone with a 5% derate (flow/sta.tcl). Both are command benches of the sign-off.
 
 ## Setting up
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys with read_slang, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow by default), and `signoff`, the project's sign-off tool, which judges every figure against the locked limits. The model's packages (numpy, scipy, numba, matplotlib, pinned in requirements.txt) are installed into build/venv by `make test`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys with read_slang, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow by default), and `signoff`, the project's sign-off tool, which judges every figure against the locked limits. The model's and the tests' packages (numpy, scipy, numba, matplotlib, gdstk and pytest, pinned in requirements.txt) are installed into build/venv by `make test`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Build the control logic and the drawn core, then run the modulator at the typical corner and print its ones density and power (about 12 minutes, with the extracted core):
 
@@ -122,16 +134,18 @@ CI (`.ci/run`) installs what it uses, builds the control logic and the layout fr
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
 | layout/ | device lists, the Magic device generator script and the klayout.db scripts of the drawn core |
-| rtl/keisrmod_ctrl.sv | enable synchroniser, reset hold and DOUT retiming |
+| rtl/keisrmod_ctrl.sv | enable synchroniser, power-on clear, reset hold and DOUT retiming |
 | scripts/cells_netlist.py | writes the control logic's cell-level SPICE from Yosys's JSON, with the kit's port order |
 | scripts/noise_total.py | input noise from the held-phase .noise runs |
 | scripts/loop_margin.py | phase margin and unity-gain frequency from the loop benches' data |
-| scripts/mismatch_record.py | the mismatch record from a 200-seed run |
+| scripts/mismatch_record.py | the mismatch record from a 200-seed run, quoting signoff's verdicts |
+| scripts/network_sizes.py | compares the op-amp benches' copy of the integrator's network with the cell |
+| scripts/layout_match.py | centroids and coupling of the drawn core from Magic's flat extraction and the extracted netlist |
 | scripts/datasheet_plots.py | the datasheet's curves from a sign-off run |
 | model/ | the behavioural model, its block runs and decks, and the tester's trim search |
 | flow/ | the stock-flow configuration, constraints and timing script of the control logic |
 | mismatch/ | the mismatch record and its per-sample offsets |
-| benches/ | ngspice decks, one a bench, and the logic testbenches in benches/logic/ |
+| benches/ | ngspice decks, one a bench, the antenna check in benches/antenna/ and the logic testbenches in benches/logic/ |
 | signoff/ | the locked limits, the project's two configurations and the pending list |
 | crossings/ | the crossed-corner configuration, its script and its record |
 | tests/ | pytest cases, their inputs in tests/cases/ and planted faults in tests/faults/ |
