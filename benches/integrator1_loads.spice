@@ -10,11 +10,6 @@ rrst2 vdd rst2 1k
 vclk clksrc 0 0
 rclk clksrc clk 50
 
-* Hints for the second integrator's outputs and the comparator's latch, as
-* in the held-phase benches, so that Newton does not wander among the latch's
-* states
-.nodeset v(x2p)=0.9 v(x2n)=0.9 v(b)=1.6 v(bb)=0
-
 * wire estimate
 coutp outp 0 30f
 coutn outn 0 30f
