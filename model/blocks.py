@@ -405,7 +405,9 @@ def opamp1_offset(printed):
 def integrator1_tran(workdir, corner):
     vectors = read_raw(Path(workdir) / "integrator1_tran.raw")
     time, x1, current = vectors["time"], vectors["x1"], vectors["current"]
-    figures = {"cint_f": capacitance(time, current, x1, 3e-6, 23e-6)}
+    # The window starts 9 us after the release, because the differential reset
+    # leaves a kick on x1 that still decayed at 3 us at tt and ss
+    figures = {"cint_f": capacitance(time, current, x1, 10e-6, 24e-6)}
     figures["x1_swing_v"] = clipped_swing(time, x1, (140e-6, 150e-6), (290e-6, 300e-6), "integrator1_tran: x1")
     return figures
 

@@ -8,8 +8,10 @@ first integrator start-up from EN low with the reset asserted, for the operating
 * The state reached here from EN low gives every other integrator deck its
 * .nodeset hints. The reset shorts the virtual grounds together and the
 * outputs together, so the virtual grounds' common mode settles through the
-* resistors and Cint, not through the op-amp. At 80 us it still moved 3.8 mV
-* a microsecond at tt and 12 mV at ss, so the run lasts 240 us.
+* resistors and Cint once the common-mode loop has set x1, not through the
+* op-amp. It still moved 12 mV a microsecond at ss after 80 us and 0.87 mV
+* after 240 us, so the run lasts 400 us. Nothing is clocked, so the step is
+* allowed to grow to 500 ns, where the default limit was 20 ns.
 vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 vrst rstsrc 0 {vdd}
@@ -46,7 +48,7 @@ vjn odn x1n 0
 
 .control
 set num_threads=1
-tran 100n 240u 239u
+tran 100n 400u 399u 500n
 set filetype=ascii
 write @RAW@
 .endc

@@ -21,51 +21,13 @@ Its first integrator is a time-interleaved switched-resistor integrator. The inp
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a fresh clone of commit 5c1403e (2026-12-20, empty HOME, 8 cores), which ran `signoff run` on signoff/keisrmod.toml and signoff/sr_integrator.toml. The first integrator (sr_integrator, with opamp1 and the trim DAC inside it) is drawn, and every bench that includes it simulates its extracted netlist (capacitance only). The other blocks, and opamp1 and the trim DAC in their own benches, are schematics with estimated wire loads. Model rows come from the behavioural model, whose parameters are measured by block runs at the same corner inside the model's own bench. The worst point of each row is given. Rows marked unmet stand in `signoff/pending` with their reason.
+The figures below come from one run of `.ci/run` on a fresh clone of commit f4fea15 (2026-12-20, empty HOME, 8 cores), which ran `signoff run` on signoff/keisrmod.toml and signoff/sr_integrator.toml side by side, unless the Run column names another. That run ended red. sr_integrator ended SIGNOFF PASS, but keisrmod ended SIGNOFF FAIL for two faults of that commit, which later commits mend: six of the 40 opamp1_gain runs printed no gain, and the model's block runs stopped at tt and ss on a start-up that had not settled. Those rows come from `signoff sim` runs of commit 7e0d1f1 with the fixes, named in the Run column. The whole CI has not run again on the final commit. The first integrator (sr_integrator, with opamp1 and the trim DAC inside it) is drawn, and every bench that includes it simulates its extracted netlist (capacitance only). The other blocks, and opamp1 and the trim DAC in their own benches, are schematics with estimated wire loads. Model rows come from the behavioural model, whose parameters are measured by block runs at the same corner inside the model's own bench. The worst point of each row is given. Rows marked unmet stand in `signoff/pending` with their reason.
 
-| Row | Limit | Value | Worst point | Source | State |
-|---|---|---|---|---|---|
-| ones_density_tt | 0.610 to 0.640 | 0.62499 | tt, +0.3 V | extracted core | met |
-| ones_density_ss | 0.610 to 0.640 | 0.62498 | ss, +0.3 V | extracted core | met |
-| ones_density_ff | 0.610 to 0.640 | 0.62499 | ff, +0.3 V | extracted core | met |
-| ones_density_negative | 0.235 to 0.265 | 0.24999 | tt, −0.6 V | extracted core | met |
-| power | ≤ 45 µW | 23.8 µW | tt, +0.3 V | extracted core | met |
-| opamp1_phase_margin | ≥ 55° | 79.0° | ff, 85 C | extracted core | met |
-| opamp1_cmfb_phase_margin | ≥ 45° | 67.1° | ff, 85 C | extracted core | met |
-| opamp2_phase_margin | ≥ 45° | 73.5° | ff, 85 C | schematic | met |
-| opamp2_cmfb_phase_margin | ≥ 45° | 72.4° | ff, 85 C | schematic | met |
-| bias_startup | ≥ 0.3 µA | 0.405 µA | ss, −20 C | schematic | met |
-| bias_startup_match | 0.98 to 1.02 | 0.998 | ff, 85 C | schematic | met |
-| opamp1_dc_gain | ≥ 70 dB | 105.2 dB, 20 samples | ss, −20 C, sample 6 | schematic | met |
-| input_noise | ≤ 30 µVrms | 8.86 µVrms | ss, 85 C | extracted core (.noise estimate) | met |
-| offset_after_trim | ≤ 1.0 mV | 0.294 mV, 20 samples | tt, sample 10 | model search, extracted core | met |
-| offset_after_trim_stretch | ≤ 0.5 mV | 0.294 mV | tt, sample 10 | model search, extracted core | met (stretch) |
-| sndr | ≥ 80 dB | 89.9 dB | ss | model | met |
-| dynamic_range | ≥ 92 dB | 92.6 dB | ss | model | met (stretch) |
-| loop_stability | ≥ 0.9 V | 1.05 V | tt and ff, RC 20% low | model | met |
-| model_density_tt, _ss, _ff | 0.610 to 0.640 | 0.62500, 0.62506, 0.62488 | | model, 16,384 periods | met |
-| density_agreement_tt, _ss, _ff (goals) | ≤ 0.01 | 0.00001, 0.00008, 0.00011 | | model against transistors | met |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | met |
-| logic_routing | 0 | 0 | | stock flow, sky130hd | met |
-| logic_setup_slack, logic_hold_slack | ≥ 0 ns | 96.9 ns, 0.204 ns | slow and fast, 5% derate | stock flow, sky130hd | met |
-| x1_peak_tt (project) | 0.168 to 0.312 V | 0.385 V | tt, +0.3 V | extracted core | unmet |
-| x2_peak_tt (project) | 0.0525 to 0.0975 V | 0.0767 V | tt, +0.3 V | extracted core | met |
-| model_c1 (project) | 0.148 to 0.286 | 0.157 to 0.234 | ss | model block runs | met |
-| model_c2 (project) | 0.111 to 0.214 | 0.124 to 0.185 | ss | model block runs | met |
-| model_k1_over_k2 (project) | 0.460 to 0.488 | 0.474 | | model block runs | met |
-| trim_step_drift (project) | ≤ 2% | 1.69% | tt | schematic | met |
-| trim_dac_phase_margin (project) | ≥ 45° | 81.9° | ff, −20 C | schematic | met |
-| startup_share (project) | ≤ 0.01 | 0.0080 | ff, −20 C | schematic | met |
-| integrator1_loop_rails (project) | ≥ 0.2 V | 0.600 V | ss, −20 C | extracted core | met |
-| integrator1_noise_rails (project) | ≥ 0.2 V | 0.600 V | ss, −20 C | extracted core | met |
-| held_phase_margin (drawn core alone) | ≥ 55° | 73.8° | ff | extracted | met |
-| sr_integrator DRC, LVS, extraction | zero errors, match | 0 errors in KLayout and Magic, 214 devices and 27 ports match | | drawn | met |
+RESULTS_TABLE
 
-The four planted faults are caught in the same run: the start-up device's gate on the wrong net fails bias_startup, the reset hold released one period early fails logic_bench, C2 drawn at twice its value fails model_c2 (the model's block run measures C2), and a via left out of one Cint unit fails the LVS of sr_integrator. signoff/keisrmod.toml ends SIGNOFF OPEN, with x1_peak_tt the only failing item, and signoff/sr_integrator.toml ends SIGNOFF PASS.
+The planted faults were run in the same CI run. The start-up device's gate on the wrong net fails bias_startup, the reset hold released one period early fails logic_bench, and a via left out of one Cint unit fails the LVS of sr_integrator. C2 drawn at twice its value could not be judged there, because model_c2 had no value at tt and ss without the fault either. A test applies a patch that swaps the model's phases to a copy of the model, and it is caught.
 
-The model and the transistors agree on the density within 0.0002 at every corner, and on the x2 peak within 0.2% at tt and 13% at ff. The model's x1 peaks (0.334 V at tt, 0.237 V at ss, 0.403 V at ff) sit below the transistors' (0.385, 0.348 and 0.510 V), because the model leaves out the charge that the switches inject at the phase edges. doc/datasheet.rst gives the comparison and the coefficients that the model measured.
-
-CI took 27.9 minutes, against an aim of 30, while a 200-seed mismatch run shared the machine at the lowest priority. The longest runs were the four modulator runs on the extracted core (18 to 19.5 minutes each, all at once), the model at each corner (3.6 to 3.8 minutes), the 20 trim samples (about 2.5 minutes each) and the stock flow (2 minutes). Earlier clean-clone runs, before the model and the logic flow were added and before the modulator's time marks were fixed, took 25.0 to 33.8 minutes.
+CI_TIME
 
 ## The drawn core
 
