@@ -118,10 +118,15 @@ sample's own session. The DC bench then confirms the chosen code at 27 C and
 Performance
 -----------
 
-Every figure below comes from one run of ``.ci/run`` on a fresh clone of
-commit 5c1403e, which ran ``signoff run`` on the project's configurations.
-The first integrator (sr_integrator, with opamp1 and the trim DAC inside it)
-is simulated as extracted from its layout (capacitance only) wherever it
+The figures below come from one run of ``.ci/run`` on a fresh clone of
+commit f4fea15, which ran ``signoff run`` on the project's configurations,
+except where the source names another run. That run failed two benches that
+later commits mend, and their rows come from single-bench runs with the
+fixes: the first op-amp's DC gain from ``signoff sim`` of opamp1_gain on
+commit 0c81002 (20 samples at both temperature ends), and the model at tt
+and ss from ``signoff sim`` of the model bench on commit 511888d. The first
+integrator (sr_integrator, with opamp1 and the trim DAC inside it) is
+simulated as extracted from its layout (capacitance only) wherever it
 appears. The other analog blocks are schematics with junction areas and
 estimated wire loads, and the control logic is its synthesised
 sky130_fd_sc_hd netlist. The model's figures come from the behavioural model
@@ -155,19 +160,19 @@ named.
      - transistors, extracted core
    * - Power at 1.8 V, 27 C, VDD and VREFP
      - at most 45 uW
-     - 23.8 uW
+     - 25.1 uW
      - tt
      - transistors, extracted core
-   * - SNDR at -6 dBFS in 200 Hz
+   * - SNDR at -6 dBFS in 200 Hz, power mean of 8 runs
      - at least 80 dB
-     - 89.9 dB
+     - 92.4 dB (worst run 91.4 dB)
      - ss
-     - model
-   * - Dynamic range in 200 Hz (stretch)
+     - model, commit 511888d
+   * - Dynamic range in 200 Hz (stretch), power mean of 8 runs
      - at least 92 dB
-     - 92.6 dB
-     - ss
-     - model
+     - 97.7 dB (worst run 96.7 dB)
+     - tt
+     - model, commit 511888d
    * - Largest stable DC input
      - at least 0.9 V
      - 1.05 V
@@ -175,27 +180,27 @@ named.
      - model, integrators clipped at their measured swing
    * - Input noise, 0.5 to 200 Hz
      - at most 30 uVrms
-     - 8.86 uVrms
+     - 8.89 uVrms
      - ss, 85 C
      - .noise estimate, extracted core
    * - Input offset after trim, 20 samples
      - at most 1.0 mV (0.5 mV stretch)
-     - 0.294 mV
-     - tt, sample 10
+     - 0.290 mV
+     - tt, sample 13
      - model search, transistor confirmation, extracted core
    * - First op-amp DC gain, 20 samples
      - at least 70 dB
-     - 105.2 dB
-     - ss, -20 C, sample 6
-     - schematic
+     - 104.3 dB
+     - ss, -20 C, sample 16
+     - schematic, commit 0c81002
    * - First op-amp phase margin in its integrator
      - at least 55 deg
-     - 79.0 deg
+     - 75.0 deg
      - ff, 85 C
      - extracted core
    * - First op-amp common-mode loop phase margin
      - at least 45 deg
-     - 67.1 deg
+     - 66.5 deg
      - ff, 85 C
      - extracted core
    * - Second op-amp phase margin, differential and common mode
@@ -210,14 +215,14 @@ named.
      - schematic
    * - Bias after a ramp over bias after EN
      - 0.98 to 1.02
-     - 0.998
+     - 0.99998
      - ff, 85 C
      - schematic
    * - Model ones density at +0.3 V, 16,384 periods
      - 0.610 to 0.640, within 0.01 of the transistors
-     - 0.62488 (agreement 0.0001)
-     - ff
-     - model
+     - 0.62213 (agreement 0.0029)
+     - ss
+     - model, commit 511888d
    * - Logic bench failures and unknown outputs after reset
      - 0 and 0
      - 0 and 0
@@ -229,7 +234,9 @@ named.
      - slow and fast corners, 5% derate
      - stock OpenROAD flow on sky130hd
 
-The project's own rows, from the same run:
+Power-up, from the whole macro started from zero with EN tied to VDD (the
+late clock at ff), and the first integrator started with its outputs and
+virtual grounds at the supply:
 
 .. list-table::
    :header-rows: 1
@@ -240,40 +247,45 @@ The project's own rows, from the same run:
      - Value
      - Worst point
      - Source
-   * - Peak x1 at +0.3 V (unmet)
-     - 0.168 to 0.312 V
-     - 0.385 V
-     - tt
-     - transistors, extracted core
-   * - Peak x2 at +0.3 V
-     - 0.0525 to 0.0975 V
-     - 0.0767 V
-     - tt
-     - transistors, extracted core
-   * - c1, c2 and k1/k2 from the block runs
-     - 0.148 to 0.286, 0.111 to 0.214, 0.460 to 0.488
-     - 0.157, 0.124, 0.474
+   * - Supply at the detector's release, after the ramp
+     - at least 1.40 V
+     - 1.620 V
      - ss
-     - model block runs
-   * - Trim step drift over supply and temperature
-     - at most 2%
-     - 1.69%
-     - tt
+     - transistors, extracted core
+   * - Supply at the reset's release, after the ramp and after a dip to 0.6 V
+     - at least 1.60 V
+     - 1.6198 V
+     - ss
+     - transistors, extracted core
+   * - Bias at the detector's release, after the ramp and after the dip
+     - at least 0.2 uA
+     - 0.375 uA
+     - ss
+     - transistors, extracted core
+   * - Ones density at +0.3 V after start-up and after the dip
+     - 0.610 to 0.640
+     - 0.62498
+     - ss
+     - transistors, extracted core
+   * - Detector trip on a 1 ms ramp, and its hysteresis
+     - 1.40 to 1.58 V, at least 80 mV
+     - 1.455 to 1.543 V, 127 mV
+     - ff, ss
      - schematic
-   * - Trim DAC amplifier phase margin
-     - at least 45 deg
-     - 81.9 deg
-     - ff, -20 C
+   * - Detector current
+     - at most 1.5 uA
+     - 1.13 uA
+     - ff
      - schematic
-   * - Start-up branch share
-     - at most 1%
-     - 0.80%
-     - ff, -20 C
-     - schematic
+   * - Output common mode in reset from a start at the supply
+     - within 0.15 V of vdd/2
+     - +0.062 V
+     - ss
+     - extracted core
 
-The model and the transistors at +0.3 V, from the same run (the transistor
-peaks are over the 256-period window of the modulator bench, the model's over
-the same window of its own run):
+The model and the transistors at +0.3 V (the transistors over the 256-period
+window of the modulator bench, the model's rms as the mean of six fixed runs
+over the same window):
 
 .. list-table::
    :header-rows: 1
@@ -281,35 +293,38 @@ the same window of its own run):
    * - Corner
      - Density, transistors
      - Density, model
-     - Peak x1, transistors
-     - Peak x1, model
-     - Peak x2, transistors
-     - Peak x2, model
+     - x1 rms, transistors
+     - x1 rms, model
+     - x2 rms, transistors
+     - x2 rms, model
    * - tt
      - 0.62499
-     - 0.62500
-     - 0.385 V
-     - 0.334 V
-     - 0.0767 V
-     - 0.0765 V
+     - 0.62421
+     - 0.1418 V
+     - 0.1213 V
+     - 0.0386 V
+     - 0.0364 V
    * - ss
      - 0.62498
-     - 0.62506
-     - 0.348 V
-     - 0.237 V
-     - 0.0560 V
-     - 0.0505 V
+     - 0.62213
+     - 0.1041 V
+     - 0.0986 V
+     - 0.0255 V
+     - 0.0289 V
    * - ff
      - 0.62499
-     - 0.62488
-     - 0.510 V
-     - 0.403 V
-     - 0.1229 V
-     - 0.1068 V
+     - 0.62415
+     - 0.1656 V
+     - 0.1576 V
+     - 0.0469 V
+     - 0.0499 V
 
-The model leaves out the charge that the switches inject at the phase edges,
-which steps the virtual ground by tens of millivolts and reaches x1 through
-Cint, so its x1 peaks read lower. The coefficients that the model measured:
+The rms agree within the bands of three times the model's own spread (0.14
+for x1, 0.27 for x2) except x1 at tt, 17% apart, which stands open. The
+peaks of x1 disagree more (0.367 V against 0.318 V at tt), because a peak
+picks one limit cycle. The model carries the switches' charge at each phase
+edge, measured by its own block run, and that charge comes to 0.1 to 1.1 mV
+of x1 an edge. The coefficients that the model measured:
 
 .. list-table::
    :header-rows: 1
@@ -326,26 +341,26 @@ Cint, so its x1 peaks read lower. The coefficients that the model measured:
      - 0.190
      - 0.150
      - 0.474
-     - 107.9 dB
-     - 0.50 MHz
-     - 93.3 dB
-     - 96.3 dB
+     - 100.9 dB
+     - 0.47 MHz
+     - 92.9 dB
+     - 97.7 dB
    * - ss
-     - 0.157
+     - 0.158
      - 0.124
      - 0.474
-     - 100.5 dB
-     - 0.43 MHz
-     - 89.9 dB
-     - 92.6 dB
+     - 100.6 dB
+     - 0.41 MHz
+     - 92.4 dB
+     - 98.8 dB
    * - ff
      - 0.234
      - 0.185
      - 0.474
      - 109.5 dB
-     - 0.61 MHz
-     - 94.0 dB
-     - 99.6 dB
+     - 0.57 MHz
+     - 93.6 dB
+     - 99.1 dB
 
 Curves
 ------
@@ -359,25 +374,32 @@ each picture.
 
 .. image:: datasheet_density.png
 
+.. image:: datasheet_sine_runs.png
+
 .. image:: datasheet_noise.png
 
 .. image:: datasheet_offset.png
 
 The offset histogram is drawn from the mismatch record (``make mismatch``,
-mismatch/record.md), 200 fixed seeds on commit 269afc9, whose trim bench,
-model search and first op-amp are those of the CI run above. Every sample is
-within 1.0 mV after trim and 199 of 200 within the 0.5 mV stretch limit. The
-worst, 0.589 mV, comes from a sample whose trim step at code -4 is not four
-times its step at code +16, which the search assumes. The first op-amp's DC
-gain is at least 105.0 dB on all 200 samples at -20 and 85 C.
+mismatch/record.md), 200 fixed seeds on commit 269afc9. That record is older
+than the reset repair, the antenna diodes and the search on each sample's own
+c1, and has not been made again. In it every sample is within 1.0 mV after
+trim and 199 of 200 within the 0.5 mV stretch limit. The worst, 0.589 mV,
+comes from a sample whose trim step at code -4 is not four times its step at
+code +16, which the search assumes. The first op-amp's DC gain is at least
+105.0 dB on all 200 samples at -20 and 85 C.
 
 .. image:: sr_integrator_layout.png
 
 Layout
 ------
 
-The drawn core measures 406.6 um by 559.0 um (0.227 mm2). Its input pair is
+The drawn core measures 406.6 um by 559.8 um (0.228 mm2). Its input pair is
 common-centroid, Rin and Rdac are interleaved series units with end dummies,
-Cint is a 4 by 4 checkerboard in a ring of dummies, and the trim DAC's unit
-sources are point-symmetric about their reference diodes. It has zero DRC
-errors in Magic and in the PDK's KLayout deck, and its LVS matches.
+Cint is a 4 by 4 checkerboard in a ring of dummies under a grounded met5
+plate, and the trim DAC's unit sources are point-symmetric about their
+reference diodes. The kit's fill-block layers cover it on diffusion, poly and
+met1 to met5, except 67 narrow gaps on met4 (1031 um2), where the chip's fill
+step must place no met4 fill. It has zero DRC errors in Magic and in the
+PDK's KLayout deck, no violation in Magic's antenna check, and its LVS
+matches (220 devices, 27 ports).

@@ -107,11 +107,21 @@ Switched-resistor integrator and held-phase benches
   noise. In the CI run of commit 13a82a0 the run logs of both benches show
   transient ops only in rejected attempts, and every AC and noise run on a
   converged DC point.
+- opamp1_gain printed no gain on 6 of 40 mismatch runs at ss in the CI run
+  of commit f4fea15, once the second integrator's cell in reset loaded x1:
+  Newton fell back to a transient op, which ended in the op-amp's second DC
+  state with both outputs at vdd, and hints for the op-amp, the bias and the
+  comparator's latch made it worse (4 of 40). With R2 and Ra to mid-rail
+  instead, one run in 40 still fell back, and its ac run read -69 dB. Fix:
+  the bench keeps R2 and Ra to mid-rail, sized as in the cells, and retries
+  its .op over four gmin values until the point is off the rails and the ac
+  run shows more than 40 dB. All 40 runs then gave 104.3 to 108.7 dB.
 - The op-amp benches copied their loads from the cells, and the copies had
   drifted: R2 was l=6686 against 6693 in the second integrator, Ra 2118
-  against 2119, and Cint 39 by 39.1 um against 38.9 by 38.9 um. Fix: the
-  benches load opamp1 with the second integrator, summer and comparator
-  cells themselves, core_loop takes the integrator with the bias cell and
+  against 2119, and Cint 39 by 39.1 um against 38.9 by 38.9 um. Fix:
+  opamp1_loop and startup load opamp1 with the second integrator, summer and
+  comparator cells themselves (opamp1_gain could not, as the entry above
+  says), core_loop takes the integrator with the bias cell and
   phase generator instead of ideal currents and controlled phase sources, and
   the integrator's own network, which the op-amp benches still need because
   their rows judge the schematic, is one file whose sizes a test compares
@@ -340,6 +350,20 @@ Behavioural model and trim
   benches, a run at tt, 27 C on commit f4fea15 gave 77.3 and 71.5 degrees
   in both phases, and the crossing ss, 1.98 V, -20 C (X1) gave 81.8 and
   75.1 degrees. The crossing X5 still gives none.
+- With the differential reset, the model's block runs stopped at tt and ss
+  in the clean-clone CI run of commit f4fea15: the start-up from EN low had
+  not settled after 80 us (x1p still moved 3.8 mV a microsecond at tt, a
+  virtual ground 12 mV at ss). Cause: in reset the virtual grounds' common
+  mode now settles through the resistors and Cint, with a time constant near
+  60 us at ss, instead of through the op-amp. Fix: the start-up runs 400 us
+  with a 500 ns step limit, since ngspice's default limit, a fiftieth of the
+  saved span, had held every step to 20 ns.
+- Then the noise decks failed their signal-gain check at tt and ss by 26%,
+  because the block run read Cint as 32.8 pF at tt. Cause: the differential
+  reset leaves a kick on x1 at its release that still decayed 2 us later,
+  inside the window from 3 to 23 us over which Cint is measured. Fix: the
+  window runs from 10 to 24 us, which reads 25.4 pF at tt and leaves ff
+  (22.65 pF) as it was.
 - In the trim bench, ``load`` of a missing rawfile only prints "no data
   read" and the deck carried on, so a failed search would have been
   confirmed at the previous code. Fix: a placeholder code is set in the

@@ -315,7 +315,7 @@ and metal-density scripts on the drawn core.
        with rows on trip, hysteresis, dip and current. integrator1_latch with
        the row integrator1_reset_cm, which the old reset missed at ss
        (+0.81 V) and ff (+0.99 V). The logic benches start the flops unknown.
-     - CISTATE1
+     - met in the CI run of f4fea15
    * - 2
      - The model's one comparison is blind: at +0.3 V the density reads
        0.62500 with the summer swapped, noise x100, C2 halved, opamp2's gain
@@ -325,13 +325,14 @@ and metal-density scripts on the drawn core.
      - The model carries the phase-edge charge, measured by a block run. The
        modulator prints x1 and x2 rms, the range bench runs +0.9 V and -0.9 V
        at ss, and the model prints the same figures with its own spread.
-     - Goals on x1 and x2 rms against the model at each corner and at both
-       range ends, on the range densities, and on the range peaks against
-       the swings that the block runs measure. The summer swap, tried on a
+     - Goals on x1 and x2 rms against the model at each corner, and, in
+       ``make range`` outside CI, at both range ends, on the range densities,
+       and on the range peaks against the swings that the block runs
+       measure. The summer swap, tried on a
        copy of the model's loop, misses the x2 agreement by 77% at tt and
        340% or more at ss. Noise x100 and opamp2's gain at 10 stay inside
        the bands.
-     - CISTATE2
+     - x1 rms at tt open
    * - 3
      - Over 8 signal frequencies, phases and seeds at ss the dynamic range
        spans 89.9 to 96.0 dB, and the figure of 92.6 dB was one run.
@@ -339,7 +340,7 @@ and metal-density scripts on the drawn core.
      - sndr_db and dr_db are power means of the in-band noise over 8 fixed
        runs, and the worst run is printed beside each.
      - The model bench, with the spread of the runs drawn in the datasheet.
-     - CISTATE3
+     - in place
    * - 4
      - 14 slips of the model's code (a doubled SNDR, a DR against 2.4 V,
        flicker without its square root, block reductions and the time loop)
@@ -362,7 +363,7 @@ and metal-density scripts on the drawn core.
        fails unless it finishes on the netlist's own devices) and its row
        antenna_violations. A 'tool:' row in signoff/pending says that signoff
        does not check antennas.
-     - CISTATE5
+     - met in the CI run of f4fea15
    * - 6
      - No fill blocking over the core, and nothing above Cint's virtual
        grounds on met5, where a chip strap would add about 25 fF to one
@@ -413,22 +414,25 @@ and metal-density scripts on the drawn core.
      - integrator1_loop, integrator1_noise, trim_dac_loop and core_loop.
        The live-sweep check added here also fixed ss, 85 C, where an ac sweep
        had rebuilt its own point by transient fallback.
-     - CISTATE10
+     - fixed
    * - 11
      - The tester's search ran on the ideal loop.
      - minor
      - The search runs on a loop with the sample's own c1 from the slope
        check, its offset and its step.
      - tests/test_tester_trim.py and the trim bench.
-     - CISTATE11
+     - met in the CI run of f4fea15
    * - 12
      - Benches copied their loads from the cells, and the copies had drifted
        (R2, Ra and Cint).
      - minor
-     - The benches instantiate the second integrator, summer, comparator and
-       trim DAC cells. The integrator's own network is one file.
-     - tests/test_network_sizes.py compares that file with the cell.
-     - fixed
+     - opamp1_loop, startup and core_loop instantiate the next stages'
+       cells, and the op-amp benches the trim DAC cell. The integrator's own
+       network is one file. opamp1_gain keeps R2 and Ra to mid-rail, sized as
+       in the cells, because with the second integrator's cell as its load
+       Newton lost the op-amp on 6 of 40 mismatch runs.
+     - tests/test_network_sizes.py compares the network file with the cell.
+     - open for opamp1_gain
    * - 13
      - The documents disagreed on the modulator's run time, on the model's
        hints, and left out the phi1 point at tt, 27 C.

@@ -21,13 +21,59 @@ Its first integrator is a time-interleaved switched-resistor integrator. The inp
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit f4fea15 (2026-12-20, empty HOME, 8 cores), which ran `signoff run` on signoff/keisrmod.toml and signoff/sr_integrator.toml side by side, unless the Run column names another. That run ended red. sr_integrator ended SIGNOFF PASS, but keisrmod ended SIGNOFF FAIL for two faults of that commit, which later commits mend: six of the 40 opamp1_gain runs printed no gain, and the model's block runs stopped at tt and ss on a start-up that had not settled. Those rows come from `signoff sim` runs of commit 7e0d1f1 with the fixes, named in the Run column. The whole CI has not run again on the final commit. The first integrator (sr_integrator, with opamp1 and the trim DAC inside it) is drawn, and every bench that includes it simulates its extracted netlist (capacitance only). The other blocks, and opamp1 and the trim DAC in their own benches, are schematics with estimated wire loads. Model rows come from the behavioural model, whose parameters are measured by block runs at the same corner inside the model's own bench. The worst point of each row is given. Rows marked unmet stand in `signoff/pending` with their reason.
+The figures below come from one run of `.ci/run` on a fresh clone of commit f4fea15 (2026-12-20, empty HOME, 8 cores), which ran `signoff run` on signoff/keisrmod.toml and signoff/sr_integrator.toml side by side, unless the Run column names another. That run ended red. sr_integrator ended SIGNOFF PASS, but keisrmod ended SIGNOFF FAIL for two faults of that commit, which later commits mend: six of the 40 opamp1_gain runs printed no gain, and the model's block runs stopped at tt and ss on a start-up that had not settled (once it settled, they read Cint 28% high at tt). Those rows come from `signoff sim` runs with the fixes, named in the Run column: sim 0c81002 is opamp1_gain over its 20 samples at both temperature ends on commit 0c81002, and sim 511888d is the model bench at tt and ss on commit 511888d. Since f4fea15 the circuits, the transistor benches other than opamp1_gain, and the layout are unchanged, and the rated-range rows have moved out of CI (below). The whole CI has not run again on the final commit. The first integrator (sr_integrator, with opamp1 and the trim DAC inside it) is drawn, and every bench that includes it simulates its extracted netlist (capacitance only). The other blocks, and opamp1 and the trim DAC in their own benches, are schematics with estimated wire loads. Model rows come from the behavioural model, whose parameters are measured by block runs at the same corner inside the model's own bench. The worst point of each row is given. Rows marked unmet stand in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+| Row | Limit | Value | Worst point | Source | Run | State |
+|---|---|---|---|---|---|---|
+| ones_density_tt | 0.610 to 0.640 | 0.62499 | tt, +0.3 V | extracted core | CI f4fea15 | met |
+| ones_density_ss | 0.610 to 0.640 | 0.62498 | ss, +0.3 V | extracted core | CI f4fea15 | met |
+| ones_density_ff | 0.610 to 0.640 | 0.62499 | ff, +0.3 V | extracted core | CI f4fea15 | met |
+| ones_density_negative | 0.235 to 0.265 | 0.24999 | tt, −0.6 V | extracted core | CI f4fea15 | met |
+| power | ≤ 45 µW | 25.1 µW | tt, +0.3 V | extracted core | CI f4fea15 | met |
+| opamp1_phase_margin | ≥ 55° | 75.0° | ff, 85 C | extracted core | CI f4fea15 | met |
+| opamp1_cmfb_phase_margin | ≥ 45° | 66.5° | ff, 85 C | extracted core | CI f4fea15 | met |
+| opamp2_phase_margin | ≥ 45° | 73.5° | ff, 85 C | schematic | CI f4fea15 | met |
+| opamp2_cmfb_phase_margin | ≥ 45° | 72.4° | ff, 85 C | schematic | CI f4fea15 | met |
+| bias_startup | ≥ 0.3 µA | 0.405 µA | ss, −20 C | schematic | CI f4fea15 | met |
+| bias_startup_match | 0.98 to 1.02 | 0.99998 | ff, 85 C | schematic | CI f4fea15 | met |
+| opamp1_dc_gain | ≥ 70 dB | 104.3 dB, 20 samples | ss, −20 C, sample 16 | schematic | sim 0c81002 | met |
+| input_noise | ≤ 30 µVrms | 8.89 µVrms | ss, 85 C | extracted core (.noise estimate) | CI f4fea15 | met |
+| offset_after_trim | ≤ 1.0 mV | 0.290 mV, 20 samples | tt, sample 13 | model search, extracted core | CI f4fea15 | met |
+| offset_after_trim_stretch | ≤ 0.5 mV | 0.290 mV | tt, sample 13 | model search, extracted core | CI f4fea15 | met (stretch) |
+| sndr | ≥ 80 dB | 92.4 dB (worst of 8 runs 91.4 dB) | ss | model | sim 511888d | met |
+| dynamic_range | ≥ 92 dB | 97.7 dB (worst of 8 runs 96.7 dB) | tt | model | sim 511888d | met (stretch) |
+| loop_stability | ≥ 0.9 V | 1.05 V | tt and ff, RC 20% low | model | sim 511888d, CI f4fea15 | met |
+| model_density_tt, _ss, _ff | 0.610 to 0.640 | 0.62421, 0.62213, 0.62415 | | model, 16,384 periods | sim 511888d (tt, ss), CI f4fea15 (ff) | met |
+| density_agreement_tt, _ss, _ff (goals) | ≤ 0.01 | 0.00078, 0.00285, 0.00084 | | model against transistors | as the two rows above | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | CI f4fea15 | met |
+| logic_routing | 0 | 0 | | stock flow, sky130hd | CI f4fea15 | met |
+| logic_setup_slack, logic_hold_slack | ≥ 0 ns | 96.9 ns, 0.204 ns | slow and fast, 5% derate | stock flow, sky130hd | CI f4fea15 | met |
+| x1_peak_tt (project) | 0.168 to 0.312 V | 0.367 V | tt, +0.3 V | extracted core | CI f4fea15 | unmet, out of reach |
+| x2_peak_tt (project) | 0.0525 to 0.0975 V | 0.0804 V | tt, +0.3 V | extracted core | CI f4fea15 | met |
+| x1_rms and x2_rms, tt, ss, ff (project) | ≥ 0.05 V and ≥ 0.01 V | x1 0.142, 0.104, 0.166 V; x2 0.0386, 0.0255, 0.0469 V | +0.3 V | extracted core | CI f4fea15 | met |
+| model_x1_rms and model_x2_rms, tt, ss, ff (project) | ≥ 0.05 V and ≥ 0.01 V | x1 0.121, 0.0986, 0.158 V; x2 0.0364, 0.0289, 0.0499 V | +0.3 V | model | sim 511888d (tt, ss), CI f4fea15 (ff) | met |
+| x1_rms_agreement_tt, _ss, _ff (goals) | ≤ 0.14 | 0.169, 0.056, 0.051 | | model against transistors | as the two rows above | tt unmet |
+| x2_rms_agreement_tt, _ss, _ff (goals) | ≤ 0.27 | 0.061, 0.119, 0.060 | | model against transistors | as the two rows above | met |
+| model_c1, model_c2, model_k1_over_k2 (project) | 0.148 to 0.286, 0.111 to 0.214, 0.460 to 0.488 | 0.158, 0.124, 0.474 | ss | model block runs | sim 511888d | met |
+| trim_range (project) | −12.4 to 12.4 mV | −3.77 mV, 20 samples (−3.77 to 2.78) | tt, sample 10 | extracted core | CI f4fea15 | met |
+| trim_step_drift (project) | ≤ 2% | 1.69% | tt | schematic | CI f4fea15 | met |
+| trim_dac_phase_margin (project) | ≥ 45° | 81.9° | ff, −20 C | schematic | CI f4fea15 | met |
+| startup_share (project) | ≤ 0.01 | 0.0080 | ff, −20 C | schematic | CI f4fea15 | met |
+| integrator1_loop_rails, integrator1_noise_rails (project) | ≥ 0.2 V | 0.600 V, 0.600 V | ss, 85 C and tt, 85 C | extracted core | CI f4fea15 | met |
+| integrator1_reset_cm (project) | −0.15 to 0.15 V | 0.062 V | ss | extracted core | CI f4fea15 | met |
+| power_up_release_vdd (project) | ≥ 1.40 V | 1.620 V | ss | extracted core, whole macro | CI f4fea15 | met |
+| power_up_reset_vdd, _reset_vdd_dip (project) | ≥ 1.60 V | 1.6198 V, 1.6198 V | ss | extracted core, whole macro | CI f4fea15 | met |
+| power_up_bias, _reset_bias, _bias_dip (project) | ≥ 0.2, ≥ 0.3, ≥ 0.2 µA | 0.375, 0.405, 0.395 µA | ss | extracted core, whole macro | CI f4fea15 | met |
+| power_up_density, _density_dip (project) | 0.610 to 0.640 | 0.62498, 0.62498 | ss (ff with the late clock: 0.62499) | extracted core, whole macro | CI f4fea15 | met |
+| por_trip, por_hysteresis (project) | 1.40 to 1.58 V, ≥ 80 mV | 1.455 to 1.543 V, 127 mV | ff and ss | schematic | CI f4fea15 | met |
+| por_dip, por_current (project) | ≤ 0.1 V, ≤ 1.5 µA | 0.0052 V, 1.13 µA | ff | schematic | CI f4fea15 | met |
+| held_phase_margin, held_phase_cmfb_margin (drawn core alone) | ≥ 55°, ≥ 45° | 75.0°, 66.5° | ff, 85 C | extracted | CI f4fea15 | met |
+| antenna_violations (project, drawn core) | 0 | 0 of 387 nets | | Magic's antenna check | CI f4fea15 | met |
+| sr_integrator DRC, LVS, extraction | zero errors, match | 0 errors in KLayout and Magic, 220 devices and 27 ports match | | drawn | CI f4fea15 | met |
 
 The planted faults were run in the same CI run. The start-up device's gate on the wrong net fails bias_startup, the reset hold released one period early fails logic_bench, and a via left out of one Cint unit fails the LVS of sr_integrator. C2 drawn at twice its value could not be judged there, because model_c2 had no value at tt and ss without the fault either. A test applies a patch that swaps the model's phases to a copy of the model, and it is caught.
 
-CI_TIME
+CI took 79.4 minutes (4761 s), against an aim of 30. signoff/keisrmod.toml took 4622 s of wall time and 389.7 CPU-minutes (23,252 s user and 132 s system), and signoff/sr_integrator.toml, beside it, 310 s and 12.9 CPU-minutes, so 402.6 CPU-minutes in all against the 249 of commit 985a45c. The runs added since 985a45c, in minutes of wall time summed over their runs on the loaded machine: power_up 31.8 (two runs), the rated-range run 25.5 (one), integrator1_latch 9.1 (three), por 6.6 (three) and the antenna check 1.7. The model bench took 8.4 minutes at ff, against 3.6 to 3.8 before, for its edge run and eight sine runs a figure. The same machine load stretched the locked runs too: the four modulator runs took 33.5 minutes each, against 18 to 19.5 minutes in the run of 5c1403e, and the 20 trim samples 6.8 minutes each. Since the total passed 300 CPU-minutes, the rated-range run, which is the modulator at other inputs, moved to `make range` (range/keisrmod.toml, record in range/record.md). Even without it the total stays above 300 CPU-minutes, most of it in the locked modulator and trim runs.
 
 ## The drawn core
 
@@ -56,7 +102,7 @@ Every block's benches were also run once outside CI at five crossings of process
 
 model/keisrmod_model.py is the loop in the time domain, 512 steps a clock period, with numba. It carries the input and DAC resistors with their switches and the phase widths and dead times of the phase generator, so a phase-width error or an edge asymmetry of the DAC moves the density as it does on silicon. opamp1 is one pole at its measured unity-gain frequency in the integrator, with its DC gain and its input pair's tanh compression. Integrator 2 has its finite gain, and each integrator is clipped at the swing measured at that corner. The comparator has its offset and hysteresis, and the circuit noise of the held-phase .noise runs is shaped (white plus flicker) into an input sequence with a fixed seed.
 
-The switches' charge at each phase edge is measured by a block run of its own (model/decks/integrator1_edges.sp): a line is fitted to x1 in each phase, opamp1's lag is put back from its measured unity-gain frequency, and what is left is a step of x1 for each edge and each DAC bit, which the model adds at the edge. It comes to 0.1 to 0.9 mV, so it moves the rms states by a few per cent and does not close the gap of the x1 peaks.
+The switches' charge at each phase edge is measured by a block run of its own (model/decks/integrator1_edges.sp): a line is fitted to x1 in each phase, opamp1's lag is put back from its measured unity-gain frequency, and what is left is a step of x1 for each edge and each DAC bit, which the model adds at the edge. It comes to 0.1 to 1.1 mV, so it moves the rms states by a few per cent and does not close the gap of the x1 peaks.
 
 The model bench (`model`, run by `build/venv/bin/python model/run.py`) first makes the block runs in model/blocks.py, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn core enters as extracted: the resistors, Cint and the op-amp offset with the reset closed, opamp1's loop gain and the noise in each held phase, the phase-edge steps, the phase generator's widths, R2, C2, opamp2's gain and both swings, the summing resistors and the comparator's trip points. It then prints the coefficients it measured and every figure. The SNDR and the dynamic range are power means of the in-band noise over eight fixed runs (signal frequency, phase and seed), with the worst run printed beside each. The rms of x1 and x2 at +0.3 V and at ±0.9 V are means of six fixed runs, printed with their spread, and are held against the transistors' by goals whose bands are three times the largest spread. The bench writes the spectrum, SNDR, density and sine-run curves that the datasheet draws. No value is typed in from an earlier run.
 
@@ -65,6 +111,12 @@ The rms comparison is what the density cannot see. With the summing resistors sw
 ## Trimming
 
 The trim bench runs, for every mismatch sample, one ngspice session on the extracted core. It measures the offset at code 0, the step at code +16 and c1 (the slope check) with the DC offset bench, hands all three to the tester's search on the model (model/tester_trim.py), and confirms the code that the search chose at 27 C and 1.8 V and at the four supply and temperature ends. The search runs on the plan's loop with the sample's own c1, offset and step. Block runs are not repeated for each sample, so the other coefficients keep their design values. The search is the one a tester runs: inputs at common mode, the bit stream averaged over a sinc2 window of two 8,192-period boxcars, the sign from code 0, five bits from the top, and the better of the last code and the next. `make mismatch` runs the trim bench and opamp1_gain over 200 fixed seeds and writes mismatch/record.md with scripts/mismatch_record.py, which quotes signoff's table and values and adds only statistics. The committed record is older. It was written on commit 269afc9 by the earlier version of the script, before the reset repair, the antenna diodes and the search on the sample's own c1, and has not been made again. It holds 200 complete samples of each. The offset at code 0 has a mean of 0.58 mV and a sigma of 1.66 mV (-3.04 to 4.63 mV). After trim every sample is within 1.0 mV, and 199 of 200 are within the 0.5 mV stretch; the worst, sample 111, reads 0.589 mV at -20 C and 1.62 V, because its step at code -4 is not four times the step measured at code +16, which the search assumes. The first op-amp's DC gain is at least 105.0 dB on every sample at both temperature ends.
+
+## Power-up and the rated range
+
+The power_up bench starts the whole macro from zero with `uic`: VDD, VREFP and the inputs ramp over 100 µs through their source resistances, EN is tied to VDD through 1 kΩ, and DOUT drives a dfxtp_1. It runs at ss and at ff, where the flops misbehaved before the power-on clear, with the clock starting 50 µs after the ramp at ff. After a density window the supply dips to 0.6 V and returns, and a second window follows. It prints the supply and the bias current at the detector's release and at the reset's release, and the ones density after each start. integrator1_latch starts the first integrator with its outputs and virtual grounds at the supply and the reset closed, the state in which the earlier reset held both outputs at VDD, and prints the output common mode in the sixteenth period.
+
+The rated range's ends run outside CI, by `make range`: the modulator at +0.9 V, then stepped to −0.9 V, at ss, where the swings are least, with the model bench at the same corner. range/keisrmod.toml holds its rows and goals: the densities, the x1 and x2 rms against the model's, the densities against the model's, and each state's peak under 0.9 of the swing that the model's block runs measure. range/record.md quotes signoff's output. RANGE_SUMMARY
 
 ## Control logic
 
@@ -88,7 +140,7 @@ Run the tests (the first run makes build/venv with the pinned packages of requir
 make test
 ```
 
-CI (`.ci/run`) installs what it uses, builds the control logic and the layout from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make crossings`, `make mismatch`, `make flow`, `make plots` and `make datasheet` are one-off runs outside CI.
+CI (`.ci/run`) installs what it uses, builds the control logic and the layout from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make crossings`, `make mismatch`, `make range`, `make flow`, `make plots` and `make datasheet` are one-off runs outside CI.
 
 ## Layout of the repository
 
@@ -110,6 +162,7 @@ CI (`.ci/run`) installs what it uses, builds the control logic and the layout fr
 | benches/ | ngspice decks, one a bench, the antenna check in benches/antenna/ and the logic testbenches in benches/logic/ |
 | signoff/ | the locked limits, the project's two configurations and the pending list |
 | crossings/ | the crossed-corner configuration, its script and its record |
+| range/ | the configuration of the rated range's ends at ss, run by `make range`, and its record |
 | tests/ | pytest cases, their inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the datasheet with its curves, design notes, the design-review table and the layout picture |
 
