@@ -116,7 +116,7 @@ The trim bench runs, for every mismatch sample, one ngspice session on the extra
 
 The power_up bench starts the whole macro from zero with `uic`: VDD, VREFP and the inputs ramp over 100 µs through their source resistances, EN is tied to VDD through 1 kΩ, and DOUT drives a dfxtp_1. It runs at ss and at ff, where the flops misbehaved before the power-on clear, with the clock starting 50 µs after the ramp at ff. After a density window the supply dips to 0.6 V and returns, and a second window follows. It prints the supply and the bias current at the detector's release and at the reset's release, and the ones density after each start. integrator1_latch starts the first integrator with its outputs and virtual grounds at the supply and the reset closed, the state in which the earlier reset held both outputs at VDD, and prints the output common mode in the sixteenth period.
 
-The rated range's ends run outside CI, by `make range`: the modulator at +0.9 V, then stepped to −0.9 V, at ss, where the swings are least, with the model bench at the same corner. range/keisrmod.toml holds its rows and goals: the densities, the x1 and x2 rms against the model's, the densities against the model's, and each state's peak under 0.9 of the swing that the model's block runs measure. range/record.md quotes signoff's output. RANGE_SUMMARY
+The rated range's ends run outside CI, by `make range`: the modulator at +0.9 V, then stepped to −0.9 V, at ss, where the swings are least, with the model bench at the same corner. range/keisrmod.toml holds its rows and goals: the densities, the x1 and x2 rms against the model's, the densities against the model's, and each state's peak under 0.9 of the swing that the model's block runs measure. range/record.md quotes signoff's output. The record's run (commit 8010a85) met every row and goal of the range: densities 0.87499 and 0.12499 against the model's 0.86719 and 0.125, x1 rms 0.1149 and 0.1152 V against 0.1096 and 0.1102 V (agreement 0.048 and 0.045), x2 rms 0.0999 and 0.0981 V against 0.0991 and 0.0989 V (0.008), and peaks at 0.19 (x1) and 0.09 (x2) of the swings at ss. It still ended SIGNOFF FAIL, because the configuration was then named keisrmod-range, so signoff applied signoff/pending's x1_peak_tt row to it and found nothing failing under it. The configuration is now named rated_range, and the crossings configuration crossings, for the same reason. Neither has been run again since.
 
 ## Control logic
 
