@@ -264,6 +264,13 @@ Benches and simulation time
   drove bit 2 to -1.8 V. Fix: the bits are taken by comparison, with no
   division.
 
+- The first ``make range`` run met every row and goal of the rated range
+  and still ended SIGNOFF FAIL. Cause: its configuration was named
+  keisrmod-range, which signoff takes as a variant of keisrmod, so the
+  pending row keisrmod:spec:x1_peak_tt applied to it with nothing failing
+  under it. Fix: the one-off configurations are named rated_range and
+  crossings.
+
 Drawn core
 ----------
 

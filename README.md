@@ -128,7 +128,7 @@ rtl/keisrmod_ctrl.sv is checked by a self-checking Icarus testbench against a re
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys with read_slang, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow by default), and `signoff`, the project's sign-off tool, which judges every figure against the locked limits. The model's and the tests' packages (numpy, scipy, numba, matplotlib, gdstk and pytest, pinned in requirements.txt) are installed into build/venv by `make test`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Build the control logic and the drawn core, then run the modulator at the typical corner and print its ones density and power (about 12 minutes, with the extracted core):
+Build the control logic and the drawn core, then run the modulator at the typical corner and print its ones density and power (about 20 minutes alone on the machine, with the extracted core):
 
 ```
 make && signoff sim signoff/keisrmod.toml modulator --corner tt --at vin=0.3
