@@ -71,7 +71,7 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit f4fe
 | antenna_violations (project, drawn core) | 0 | 0 of 387 nets | | Magic's antenna check | CI f4fea15 | met |
 | sr_integrator DRC, LVS, extraction | zero errors, match | 0 errors in KLayout and Magic, 220 devices and 27 ports match | | drawn | CI f4fea15 | met |
 
-The planted faults were run in the same CI run. The start-up device's gate on the wrong net fails bias_startup, the reset hold released one period early fails logic_bench, and a via left out of one Cint unit fails the LVS of sr_integrator. C2 drawn at twice its value could not be judged there, because model_c2 had no value at tt and ss without the fault either. A test applies a patch that swaps the model's phases to a copy of the model, and it is caught.
+The planted faults were run in the same CI run. The start-up device's gate on the wrong net fails bias_startup, the reset hold released one period early fails logic_bench, and a via left out of one Cint unit fails the LVS of sr_integrator. C2 drawn at twice its value could not be judged there, because model_c2 had no value at tt and ss without the fault either. A later `signoff run signoff/keisrmod.toml --only faults` on commit 8010a85 planted the three circuit and logic faults again: C2 doubled read c2 from 0.062 to 0.093 at the three corners against at least 0.111, the early reset gave 44 logic-bench failures, and the misplaced start-up gate left the bias at 0.01 nA at ss, −20 C. Its clean run of those rows had not finished when this README was written. A test applies a patch that swaps the model's phases to a copy of the model, and it is caught.
 
 CI took 79.4 minutes (4761 s), against an aim of 30. signoff/keisrmod.toml took 4622 s of wall time and 389.7 CPU-minutes (23,252 s user and 132 s system), and signoff/sr_integrator.toml, beside it, 310 s and 12.9 CPU-minutes, so 402.6 CPU-minutes in all against the 249 of commit 985a45c. The runs added since 985a45c, in minutes of wall time summed over their runs on the loaded machine: power_up 31.8 (two runs), the rated-range run 25.5 (one), integrator1_latch 9.1 (three), por 6.6 (three) and the antenna check 1.7. The model bench took 8.4 minutes at ff, against 3.6 to 3.8 before, for its edge run and eight sine runs a figure. The same machine load stretched the locked runs too: the four modulator runs took 33.5 minutes each, against 18 to 19.5 minutes in the run of 5c1403e, and the 20 trim samples 6.8 minutes each. Since the total passed 300 CPU-minutes, the rated-range run, which is the modulator at other inputs, moved to `make range` (range/keisrmod.toml, record in range/record.md). Even without it the total stays above 300 CPU-minutes, most of it in the locked modulator and trim runs.
 
