@@ -1,25 +1,29 @@
-power-on clear detector: trip points, hysteresis, dip and current
-.param ramp=100u
+power-on clear detector: release at the lowest rated supply, then both trips with the bias running
+.param vlow=1.62
 
-.csparam vsupply={vdd}
-.csparam ramp={ramp}
-
-* SUPPLY AND ENABLE
-* Ramp, a dip to 0.6 V with 3 us edges, then a slow fall to 0.9 V and back,
-* 1 ms each way, for the trip points
-vsup vddsrc 0 pwl(0 0 {ramp} {vdd} 300u {vdd} 303u 0.6 323u 0.6 326u {vdd} 500u {vdd} 1500u 0.9 2500u {vdd})
+* SUPPLY, REFERENCE AND ENABLE
+* The supply steps to 0.3 V in 2 us and ramps to the lowest rated supply in
+* 1 ms, holds there for 0.3 ms, falls to 1.30 V and rises back at 1 mV/us, and
+* ends at the corner's supply. Below 0.3 V nothing in the macro conducts, and
+* the op-amp loads stalled the time step there.
+vsup vddsrc 0 pwl(0 0 2u 0.3 1m {vlow} 1.3m {vlow} 1.62m 1.30 1.67m 1.30 1.99m {vlow} 2.05m {vdd} 2.1m {vdd})
 rsup vddsrc vdd 1
+vrp vrefpsrc 0 pwl(0 0 1m {vrefp})
+rrp vrefpsrc vrefp 100
 ren vddsrc en 1k
 vpor vdd vddpor 0  $ detector current
 
 * BIAS AND ITS LOADS
+* The trim DAC at code 0 feeds the first op-amp's folding nodes, as in the
+* first integrator. The op-amps' inputs follow the ramp to their common modes.
 xbias en ibop1 ibop2 ibtrim vdd 0 bias
-xd1 ibop1 ibop1 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd2 ibop2 ibop2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtrim 0 0 0 0 0 0 vrefp 0 trimp trimn vti vti ibtrim vdd 0 trim_dac
-vrp vrefp 0 {vrefp}
-vtp trimp 0 {vcm}
-vtn trimn 0 {vcm}
+xop1 cm1 cm1 o1p o1n o1p o1n trimp trimn ibop1 vdd 0 opamp1
+xop2 cm2 cm2 o2p o2n o2p o2n ibop2 vdd 0 opamp2
+vcm1 cm1src 0 pwl(0 0 1m {vcm})
+rcm1 cm1src cm1 1meg
+vcm2 cm2src 0 pwl(0 0 1m {vdd/2})
+rcm2 cm2src cm2 1meg
 cwti vti 0 5f
 
 * DETECTOR AND THE LOGIC IT CLEARS
@@ -29,36 +33,35 @@ xctl 0 en por_n 0 rst dout vdd 0 keisrmod_ctrl
 .save v(vdd) v(por_n) i(vpor)
 .control
 set num_threads=1
-tran 100n 2500u 0 200n uic
+tran 200n 2.1m 0 2u uic
 
 * TRANSITIONS
-* Crossings of half the supply are counted while the supply is above 0.9 V. A
-* clean run has four: the releases after the ramp and after the dip, and one
-* each way on the slow ramps. Below 0.9 V the fast, hot detector can follow
-* the supply before the bias copies conduct, and it falls again once they do,
-* well before its trip.
-let level = v(por_n) gt v(vdd)/2
+* Above 0.9 V a clean run has three: the release on the first ramp, then the
+* fall and the rise on the slow ones.
+let level = v(por_n) - v(vdd)/2
 let valid = v(vdd) gt 0.9
+let above = level gt 0
 let n = length(level)
 let crossings = 0
 let k = 1
 while k < n
-  let crossings = crossings + (valid[k] and valid[k - 1] and (level[k] ne level[k - 1]))
+  let crossings = crossings + (valid[k] and valid[k - 1] and (above[k] ne above[k - 1]))
   let k = k + 1
 end
 
-meas tran t_release when v(por_n)=0.75*vsupply rise=1
-meas tran por_dip_v max v(por_n) from=310u to=322u
-meas tran trip_fall_v find v(vdd) when v(por_n)=0.6 fall=1 from=500u
-meas tran trip_rise_v find v(vdd) when v(por_n)=0.6 rise=1 from=1500u
-meas tran idd avg i(vpor) from=450u to=500u
+meas tran por_hold find v(por_n) at=1.3m
+meas tran vdd_hold find v(vdd) at=1.3m
+meas tran trip_fall_v find v(vdd) when level=0 fall=1 from=1.3m
+meas tran trip_rise_v find v(vdd) when level=0 rise=1 from=1.67m
+meas tran idd avg i(vpor) from=2.06m to=2.1m
 
-let por_ua = idd*1e6
+let hold_level = por_hold/vdd_hold
 let hysteresis_mv = (trip_rise_v - trip_fall_v)*1000
-if crossings eq 4
-  print trip_rise_v trip_fall_v hysteresis_mv por_dip_v por_ua
+let por_ua = idd*1e6
+if crossings eq 3
+  print hold_level trip_rise_v trip_fall_v hysteresis_mv por_ua
 else
-  echo no figures: por_n crossed half the supply $&crossings times, not 4
+  echo no figures: por_n crossed half the supply $&crossings times above 0.9 V, not 3
 end
 .endc
 .end

@@ -61,12 +61,16 @@ Power-up
 --------
 
 EN may be tied to VDD. A power-on detector inside the macro clears the
-control logic until the supply is above about 1.45 V (1.45 to 1.54 V over the
-corners, with 130 to 200 mV of hysteresis) and the bias current is at least
-about half its nominal value, so the integrators stay in reset through the
-ramp whatever state the flops power up in. The four-period hold then starts
-once the clock runs. A dip of the supply to 0.6 V clears the logic again, and
-the macro starts afresh when the supply returns. While the reset is closed,
+control logic until the supply is past its trip of about 1.48 V, the bias
+current is at least about a third of its nominal value and EN is high, and
+then for another 10 to 15 us, so the integrators stay in reset through the
+ramp whatever state the flops power up in. The trip is a bandgap comparison
+of two PNP branches, so it follows resistor ratios and not MOS thresholds.
+The table below gives its spread over mismatch. On a fast ramp at the slow
+corner the bias starts late, near 1.6 V, and the release comes with it. The
+four-period hold then starts once the clock runs. A dip of the supply to
+0.6 V clears the logic at once, and the macro starts afresh when the supply
+returns. While the reset is closed,
 the first integrator's virtual grounds are shorted together and its outputs
 together, so the op-amp cannot hold a state with both outputs at the supply.
 From such a start the integrator needs about ten periods at ss before its

@@ -418,10 +418,86 @@ Control logic and power-on clear
 - The detector copies the bias current from the gate of the trim DAC's input
   diode (w=4, l=4). A change to that device moves the trip, and R_S must
   follow it.
+- The entries above concern the first detector. The bandgap detector of the
+  next section replaced it.
 
 - Under Icarus 13, ``$isunknown`` on a concatenation kept returning 1 after
   both bits had become known. The reset test checks ``(rst ^ dout) === 1'bx``
   instead.
+
+Power-on detector
+-----------------
+
+The figures here are from ngspice runs of the detector with the bias cell, the
+trim DAC at code 0, both op-amps and the control logic, the circuit of the por
+and por_ramp benches, at the corner named.
+
+- On many fast and slow dies the first detector never released at 1.62 V (7
+  of 20 mismatch samples at ff, -20 and 85 C, and 2 of 20 at ss, -20 C). Its
+  trip was Vsg of a small low-threshold PMOS stack plus five times a copy of
+  the bias current times R_S. The copy came through w=1 l=4 devices, the
+  bias itself spreads by 5% over mismatch, and the trip sat only 30 to 80 mV
+  under 1.62 V, or above it at the slow-NMOS, fast-PMOS corner. Fix: the
+  trip is now a bandgap comparison. Two PNP branches, of one unit and of 24,
+  carry equal currents only where the divided supply equals Vbe1 plus a
+  multiple of their dVbe, so the trip is set by resistor ratios, the PNPs and
+  the offset of one comparator, with no MOS threshold in it. Each mV of
+  comparator offset is about 12 mV of trip, so the input pair is large and
+  the loads are long. Over 20 samples at tt, 27 C and at each of ss and ff
+  at -20 and 85 C, the rising trip at 1 mV/us spans 1.457 to 1.505 V with a
+  sigma of 10 to 11 mV, and every sample is released at 1.62 V.
+- The first comparator released the logic for a few microseconds when the
+  bias started below the trip (tt, 1.15 V). Cause: the tail's first current
+  pulled the output side low before the mirror's diode, with all four load
+  gates on it, followed, and the output read as past the trip. Fix:
+  the output is taken on the side that a starting tail pulls towards below
+  the trip.
+- With a second stage matched to the long loads, the comparator took about
+  90 us to decide on a 1 mV/us ramp, and the trip came 80 to 120 mV late.
+  With a small second stage the first stage had to swing 0.35 V from its
+  balanced level instead. Fix: a 0.12 uA tail, loads of two l=20 devices in
+  series, and a small second stage five times as strong as a matched copy of
+  the load. The trip on a 1 mV/us ramp is now 10 to 17 mV above the static
+  one at the nine process and temperature corners.
+- A dip of the supply to 0.6 V did not clear the logic. The trim DAC's diode
+  holds its gate near 0.56 V through a 20 us dip, so the bias copies kept
+  conducting and the bias-present check read present, and at -20 C the PNPs
+  are off at 0.6 V, so the comparator's inputs were equal and its output
+  followed its leakage. Fix: a supply-alive check, a long PMOS against a bias
+  copy, which is low below about 1.05 to 1.25 V, on the output NAND and on a
+  direct path to por_n.
+- On the way back from the dip, and where the supply-alive check first rose
+  on a 10 ms ramp at ff and sf, -20 C, por_n rose for 1 to 4 us at 1.23 to
+  1.27 V. Cause: the check reset the comparator by pulling its output to
+  ground, which reversed the output transistor and let the pair's whole tail
+  pull the mirror's diode down; when released, the mirror drove the output
+  past the trip. Fix: the reset shorts the output to the mirror's diode, so
+  the stage restarts balanced. A slow release also keeps por_n low for 10 to
+  15 us after the four conditions agree, because a comparator of tens of nA
+  cannot follow a supply edge of 3 us.
+- After EN was low for 100 us with the supply up, por_n pulsed high for about
+  1 us when EN rose at tt. With EN low the network is switched off, so e5
+  could not rise and the bias-present check still read present. Fix: the
+  same short of the comparator's output while EN is low, and the slow
+  release.
+- At fs, 85 C the release node stopped near 0.7 V and the detector drew
+  3.1 uA. Cause: four low-threshold PMOS in the NAND leaked more than its
+  25 nA release sink. Fix: ordinary-threshold PMOS on the inputs that need
+  not switch at 0.6 V, and a 90 nA sink. The detector draws 0.59 to 1.03 uA.
+- At ss, -20 C the dip cleared por_n only 3 us into the dip, because the
+  supply-alive check had to charge the 0.8 pF release capacitor at 0.6 V.
+  Fix: por_n is a NOR of the release node and the inverted supply-alive
+  check.
+- The benches with the op-amps as bias loads took 2,000 time steps, and up to
+  4 minutes, below 0.2 V of supply at ff, 85 C and at tt. Fix: the supply
+  steps to 0.3 V in 2 us before its ramp, where nothing in the macro
+  conducts yet, and the op-amps' inputs ramp with the supply through 1 MOhm.
+- The bias core starts slowly at ss, -20 C. On a 1 ms ramp it stayed near
+  5 nA up to 1.55 V and started at 1.58 V, and held at a fixed supply it
+  starts after 10 us at 1.62 V, 0.1 ms at 1.4 V and 0.4 ms at 1.2 V. So on a
+  fast ramp at ss the detector's release comes with the bias, near 1.6 V, and
+  the por bench measures the trip on a slow rise with the bias already
+  running. Not changed here: the bias cell is unchanged.
 
 Crossed corners
 ---------------
