@@ -87,10 +87,11 @@ xubn ub u vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.
 
 * OUTPUT
 * held is a NAND of the four conditions. It rises at once, but falls only
-* through a bias copy out of xch, in 10 to 15 us, so the comparator's errors
+* through a bias copy out of xch, in 10 to 25 us, so the comparator's errors
 * during a fast supply step cannot release the logic. por_n is a NOR of held
 * and ub, low-threshold like the u input, so that a dip to 0.6 V clears the
-* logic within the dip's edge.
+* logic within the dip's edge. por_n is pulled up only through xpc, a bias
+* copy, so it cannot rise while the bias restarts after a short deep dip.
 xokp ok pn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xokn ok pn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp1 held ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -102,8 +103,11 @@ xn2 n1 g n2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 xn3 n2 en n3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn4 n3 u n4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd n4 ibtrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 90 nA, several times the leakage of xp1 to xp4 at 85 C
-xch held vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
-xpa pa held vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch held vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF to vdd, so held starts and stays with the supply
+xrn pb ibtrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 45 nA, as xc6
+xrp pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc pc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ por_n rises in 1 to 2 us, into the logic's AND gate with EN
+xpa pa held pc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb por_n ub pa vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xna por_n held vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnb por_n ub vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a dip clears at once, ahead of xch

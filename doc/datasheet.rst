@@ -63,7 +63,7 @@ Power-up
 EN may be tied to VDD. A power-on detector inside the macro clears the
 control logic until the supply is past its trip of about 1.48 V, the bias
 current is at least about a third of its nominal value and EN is high, and
-then for another 10 to 15 us, so the integrators stay in reset through the
+then for another 10 to 25 us, so the integrators stay in reset through the
 ramp whatever state the flops power up in. The trip is a bandgap comparison
 of two PNP branches, so it follows resistor ratios and not MOS thresholds.
 The table below gives its spread over mismatch. On a fast ramp at the slow

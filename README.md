@@ -120,7 +120,7 @@ The rated range's ends run outside CI, by `make range`: the modulator at +0.9 V,
 
 ## Control logic
 
-The power-on clear comes from cells/por.spice. Its trip is a bandgap comparison. A divider from VDD feeds two PNP branches, of one unit and of 24 with R3 in series, whose currents are equal only where the divided supply equals Vbe1 plus (R1/R3)·ΔVbe, and a comparator on the two branch nodes decides. The trip therefore rests on resistor ratios, the PNPs and one comparator offset, and on no MOS threshold. por_n rises once the supply is past that trip, the bias runs at a third of its nominal value or more, EN is high and the supply is above a coarse supply-alive level of about 1.05 to 1.25 V, and only after all four have held for 10 to 15 µs, so the comparator's errors during a fast supply edge cannot release the logic. On release a part of the divider's top resistor is shorted, which gives the hysteresis. Its output joins EN on every asynchronous clear of the logic, so the integrators stay in reset until the supply is past the trip and the bias is up, and then for four periods after the synchroniser. A dip of the supply to 0.6 V clears the logic at once through the supply-alive check. The detector's figures are in the table of results.
+The power-on clear comes from cells/por.spice. Its trip is a bandgap comparison. A divider from VDD feeds two PNP branches, of one unit and of 24 with R3 in series, whose currents are equal only where the divided supply equals Vbe1 plus (R1/R3)·ΔVbe, and a comparator on the two branch nodes decides. The trip therefore rests on resistor ratios, the PNPs and one comparator offset, and on no MOS threshold. por_n rises once the supply is past that trip, the bias runs at a third of its nominal value or more, EN is high and the supply is above a coarse supply-alive level of about 1.05 to 1.25 V, and only after all four have held for 10 to 25 µs, so the comparator's errors during a fast supply edge cannot release the logic. On release a part of the divider's top resistor is shorted, which gives the hysteresis. Its output joins EN on every asynchronous clear of the logic, so the integrators stay in reset until the supply is past the trip and the bias is up, and then for four periods after the synchroniser. A dip of the supply to 0.6 V clears the logic at once through the supply-alive check. The detector's figures are in the table of results.
 
 rtl/keisrmod_ctrl.sv is checked by a self-checking Icarus testbench against a reference model of its behaviour (benches/logic/keisrmod_ctrl_tb.sv, with EN dropped and raised five times close to clock edges, the flops started unknown and cleared by por_n alone, and supply dips) and by a reset test that counts unknown outputs (benches/logic/keisrmod_ctrl_reset_tb.sv). `make flow` runs the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) with slow and fast corners, and times each corner alone with a 5% derate (flow/sta.tcl). Both are command benches of the sign-off.
 
