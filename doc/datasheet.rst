@@ -123,12 +123,8 @@ Performance
 -----------
 
 The figures below come from one run of ``.ci/run`` on a fresh clone of
-commit f4fea15, which ran ``signoff run`` on the project's configurations,
-except where the source names another run. That run failed two benches that
-later commits mend, and their rows come from single-bench runs with the
-fixes: the first op-amp's DC gain from ``signoff sim`` of opamp1_gain on
-commit 0c81002 (20 samples at both temperature ends), and the model at tt
-and ss from ``signoff sim`` of the model bench on commit 511888d. The first
+commit 13d67bb, which ran ``signoff run`` on the project's configurations
+and passed, except where the source names another run. The first
 integrator (sr_integrator, with opamp1 and the trim DAC inside it) is
 simulated as extracted from its layout (capacitance only) wherever it
 appears. The other analog blocks are schematics with junction areas and
@@ -154,8 +150,8 @@ named.
      - Source
    * - Ones density at +0.3 V DC
      - 0.610 to 0.640
-     - 0.62498
-     - ss
+     - 0.62889
+     - ff
      - transistors, extracted core
    * - Ones density at -0.6 V DC
      - 0.235 to 0.265
@@ -164,19 +160,19 @@ named.
      - transistors, extracted core
    * - Power at 1.8 V, 27 C, VDD and VREFP
      - at most 45 uW
-     - 25.1 uW
+     - 25.3 uW
      - tt
      - transistors, extracted core
    * - SNDR at -6 dBFS in 200 Hz, power mean of 8 runs
      - at least 80 dB
      - 92.4 dB (worst run 91.4 dB)
      - ss
-     - model, commit 511888d
+     - model
    * - Dynamic range in 200 Hz (stretch), power mean of 8 runs
      - at least 92 dB
      - 97.7 dB (worst run 96.7 dB)
      - tt
-     - model, commit 511888d
+     - model
    * - Largest stable DC input
      - at least 0.9 V
      - 1.05 V
@@ -196,7 +192,7 @@ named.
      - at least 70 dB
      - 104.3 dB
      - ss, -20 C, sample 16
-     - schematic, commit 0c81002
+     - schematic
    * - First op-amp phase margin in its integrator
      - at least 55 deg
      - 75.0 deg
@@ -224,9 +220,9 @@ named.
      - schematic
    * - Model ones density at +0.3 V, 16,384 periods
      - 0.610 to 0.640, within 0.01 of the transistors
-     - 0.62213 (agreement 0.0029)
-     - ss
-     - model, commit 511888d
+     - 0.62213; agreement 0.0047
+     - ss; ff
+     - model
    * - Logic bench failures and unknown outputs after reset
      - 0 and 0
      - 0 and 0
@@ -258,28 +254,45 @@ virtual grounds at the supply:
      - transistors, extracted core
    * - Supply at the reset's release, after the ramp and after a dip to 0.6 V
      - at least 1.60 V
-     - 1.6198 V
+     - 1.6196 V
      - ss
      - transistors, extracted core
    * - Bias at the detector's release, after the ramp and after the dip
      - at least 0.2 uA
-     - 0.375 uA
+     - 0.405 uA
      - ss
      - transistors, extracted core
    * - Ones density at +0.3 V after start-up and after the dip
      - 0.610 to 0.640
-     - 0.62498
-     - ss
+     - 0.61722
+     - ss, after the dip
      - transistors, extracted core
-   * - Detector trip on a 1 ms ramp, and its hysteresis
-     - 1.40 to 1.58 V, at least 80 mV
-     - 1.455 to 1.543 V, 127 mV
+   * - Detector trip rising at 1 mV/us, 20 samples at each corner at -20
+       and 85 C
+     - 1.40 to 1.58 V
+     - 1.462 to 1.517 V
+     - ff, 85 C and ss, -20 C
+     - schematic
+   * - Detector output at the end of 0.3 ms at 1.62 V after a 1 ms ramp,
+       same samples
+     - at least 0.9 of VDD
+     - 0.99996, every sample released
+     - ff, 85 C
+     - schematic
+   * - Detector hysteresis, same samples
+     - at least 80 mV
+     - 108 mV
+     - ff, -20 C
+     - schematic
+   * - Detector trip on a 10 ms ramp
+     - 1.40 to 1.58 V
+     - 1.469 to 1.476 V
      - ff, ss
      - schematic
-   * - Detector current
+   * - Detector current, same samples and on the 10 ms ramp
      - at most 1.5 uA
-     - 1.13 uA
-     - ff
+     - 1.114 uA
+     - ff, 85 C
      - schematic
    * - Output common mode in reset from a start at the supply
      - within 0.15 V of vdd/2
@@ -304,28 +317,28 @@ over the same window):
    * - tt
      - 0.62499
      - 0.62421
-     - 0.1418 V
+     - 0.1301 V
      - 0.1213 V
-     - 0.0386 V
+     - 0.0369 V
      - 0.0364 V
    * - ss
      - 0.62498
      - 0.62213
-     - 0.1041 V
+     - 0.1002 V
      - 0.0986 V
-     - 0.0255 V
+     - 0.0249 V
      - 0.0289 V
    * - ff
-     - 0.62499
+     - 0.62889
      - 0.62415
-     - 0.1656 V
+     - 0.1695 V
      - 0.1576 V
-     - 0.0469 V
-     - 0.0499 V
+     - 0.0488 V
+     - 0.0489 V
 
 The rms agree within the bands of three times the model's own spread (0.14
-for x1, 0.27 for x2) except x1 at tt, 17% apart, which stands open. The
-peaks of x1 disagree more (0.367 V against 0.318 V at tt), because a peak
+for x1, 0.27 for x2) at every corner: x1 within 7.6% and x2 within 14%. The
+peaks of x1 disagree more (0.371 V against 0.318 V at tt), because a peak
 picks one limit cycle. The model carries the switches' charge at each phase
 edge, measured by its own block run, and that charge comes to 0.1 to 1.1 mV
 of x1 an edge. The coefficients that the model measured:

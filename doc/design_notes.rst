@@ -437,15 +437,22 @@ and por_ramp benches, at the corner named.
   trip was Vsg of a small low-threshold PMOS stack plus five times a copy of
   the bias current times R_S. The copy came through w=1 l=4 devices, the
   bias itself spreads by 5% over mismatch, and the trip sat only 30 to 80 mV
-  under 1.62 V, or above it at the slow-NMOS, fast-PMOS corner. Fix: the
+  under 1.62 V, or above it at the slow-NMOS, fast-PMOS corner. The por
+  bench and rows that now hold the release, run on that cell at ff, -20 C
+  over their 20 samples (signoff sim, outside CI), found 6 samples with
+  por_n near 0 V at the end of the hold and gave no value on any sample: on
+  13 of the others por_n crossed half the supply five times instead of
+  three, and on one no rising trip was found. Fix: the
   trip is now a bandgap comparison. Two PNP branches, of one unit and of 24,
   carry equal currents only where the divided supply equals Vbe1 plus a
   multiple of their dVbe, so the trip is set by resistor ratios, the PNPs and
   the offset of one comparator, with no MOS threshold in it. Each mV of
   comparator offset is about 12 mV of trip, so the input pair is large and
-  the loads are long. Over 20 samples at tt, 27 C and at each of ss and ff
-  at -20 and 85 C, the rising trip at 1 mV/us spans 1.457 to 1.505 V with a
-  sigma of 10 to 11 mV, and every sample is released at 1.62 V.
+  the loads are long. In the CI run of 13d67bb, over 20 samples at each of
+  tt, ss and ff at -20 and 85 C, the rising trip at 1 mV/us spans 1.462 to
+  1.517 V with a sigma of 10 to 11 mV at each of the six points (signoff sim
+  of the same bench and seeds), so 1.62 V is about 12 sigma above the mean
+  trip, and every sample is released at 1.62 V.
 - The first comparator released the logic for a few microseconds when the
   bias started below the trip (tt, 1.15 V). Cause: the tail's first current
   pulled the output side low before the mirror's diode, with all four load
@@ -508,13 +515,15 @@ and por_ramp benches, at the corner named.
   the return from such dips at tt, ss, ff and sf. After a 1 us dip to 0.3 V
   at ss and sf, -20 C, nothing powered pulls por_n down during the dip, and
   it falls from about 0.5 V on the return, before the supply reaches 1.2 V.
-- With this detector the modulator bench starts its loop at another moment,
-  and at tt the rms of x1 over the window moved from 0.1418 V (CI run of
-  f4fea15) to 0.1301 V (signoff sim of the modulator bench at tt on this
-  cell). Against the model's 0.1213 V, the agreement went from 0.169 to
-  0.072, within the goal of 0.14, so the pending row on it was removed.
-  Nothing in the loop changed, so the figure depends on the start state of
-  the limit cycle at +0.3 V. Not analysed further here.
+- With this detector the whole-macro benches start their loop at another
+  moment. At tt the rms of x1 over the modulator window moved from 0.1418 V
+  (CI run of f4fea15) to 0.1301 V (CI run of 13d67bb), so its agreement with
+  the model's 0.1213 V went from 0.169 to 0.072, within the goal of 0.14,
+  and the pending row on it was removed. In the same runs the density at ff
+  moved from 0.62499 to 0.62889 (161 ones in the 256-bit window instead of
+  160), and the power_up density after the dip at ss from 0.62498 to
+  0.61722. Nothing in the loop changed; the start state of its limit cycle
+  at a DC input is the likely cause, not analysed further here.
 - The bias core starts slowly at ss, -20 C. On a 1 ms ramp it stayed near
   5 nA up to 1.55 V and started at 1.58 V, and held at a fixed supply it
   starts after 10 us at 1.62 V, 0.1 ms at 1.4 V and 0.4 ms at 1.2 V. So on a

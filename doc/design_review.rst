@@ -441,3 +441,10 @@ and metal-density scripts on the drawn core.
        final code and name it.
      - This table, the README and the datasheet.
      - fixed
+   * - 14
+     - Found later: detector stuck in reset on 7 of 20 ff and 2 of 20 ss
+       samples at 1.62 V.
+     - serious
+     - Bandgap trip without MOS thresholds.
+     - por rows: 20 samples, three corners, two temperatures.
+     - met in the CI run of 13d67bb

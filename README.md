@@ -21,59 +21,86 @@ Its first integrator is a time-interleaved switched-resistor integrator. The inp
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit f4fea15 (2026-12-20, empty HOME, 8 cores), which ran `signoff run` on signoff/keisrmod.toml and signoff/sr_integrator.toml side by side, unless the Run column names another. That run ended red. sr_integrator ended SIGNOFF PASS, but keisrmod ended SIGNOFF FAIL for two faults of that commit, which later commits mend: six of the 40 opamp1_gain runs printed no gain, and the model's block runs stopped at tt and ss on a start-up that had not settled (once it settled, they read Cint 28% high at tt). Those rows come from `signoff sim` runs with the fixes, named in the Run column: sim 0c81002 is opamp1_gain over its 20 samples at both temperature ends on commit 0c81002, and sim 511888d is the model bench at tt and ss on commit 511888d. Since f4fea15 the circuits, the transistor benches other than opamp1_gain, and the layout are unchanged, and the rated-range rows have moved out of CI (below). The whole CI has not run again on the final commit. The first integrator (sr_integrator, with opamp1 and the trim DAC inside it) is drawn, and every bench that includes it simulates its extracted netlist (capacitance only). The other blocks, and opamp1 and the trim DAC in their own benches, are schematics with estimated wire loads. Model rows come from the behavioural model, whose parameters are measured by block runs at the same corner inside the model's own bench. The worst point of each row is given. Rows marked unmet stand in `signoff/pending` with their reason.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 13d67bb (2026-12-21, empty HOME, 8 cores), which ran `signoff run` on signoff/keisrmod.toml and signoff/sr_integrator.toml side by side. That run passed: sr_integrator ended SIGNOFF PASS, and keisrmod ended SIGNOFF OPEN, open only for x1_peak_tt, which stands in signoff/pending. The first integrator (sr_integrator, with opamp1 and the trim DAC inside it) is drawn, and every bench that includes it simulates its extracted netlist (capacitance only). The other blocks, and opamp1 and the trim DAC in their own benches, are schematics with estimated wire loads. Model rows come from the behavioural model, whose parameters are measured by block runs at the same corner inside the model's own bench. The worst point of each row is given. Rows marked unmet stand in `signoff/pending` with their reason.
 
 | Row | Limit | Value | Worst point | Source | Run | State |
 |---|---|---|---|---|---|---|
-| ones_density_tt | 0.610 to 0.640 | 0.62499 | tt, +0.3 V | extracted core | CI f4fea15 | met |
-| ones_density_ss | 0.610 to 0.640 | 0.62498 | ss, +0.3 V | extracted core | CI f4fea15 | met |
-| ones_density_ff | 0.610 to 0.640 | 0.62499 | ff, +0.3 V | extracted core | CI f4fea15 | met |
-| ones_density_negative | 0.235 to 0.265 | 0.24999 | tt, −0.6 V | extracted core | CI f4fea15 | met |
-| power | ≤ 45 µW | 25.1 µW | tt, +0.3 V | extracted core | CI f4fea15 | met |
-| opamp1_phase_margin | ≥ 55° | 75.0° | ff, 85 C | extracted core | CI f4fea15 | met |
-| opamp1_cmfb_phase_margin | ≥ 45° | 66.5° | ff, 85 C | extracted core | CI f4fea15 | met |
-| opamp2_phase_margin | ≥ 45° | 73.5° | ff, 85 C | schematic | CI f4fea15 | met |
-| opamp2_cmfb_phase_margin | ≥ 45° | 72.4° | ff, 85 C | schematic | CI f4fea15 | met |
-| bias_startup | ≥ 0.3 µA | 0.405 µA | ss, −20 C | schematic | CI f4fea15 | met |
-| bias_startup_match | 0.98 to 1.02 | 0.99998 | ff, 85 C | schematic | CI f4fea15 | met |
-| opamp1_dc_gain | ≥ 70 dB | 104.3 dB, 20 samples | ss, −20 C, sample 16 | schematic | sim 0c81002 | met |
-| input_noise | ≤ 30 µVrms | 8.89 µVrms | ss, 85 C | extracted core (.noise estimate) | CI f4fea15 | met |
-| offset_after_trim | ≤ 1.0 mV | 0.290 mV, 20 samples | tt, sample 13 | model search, extracted core | CI f4fea15 | met |
-| offset_after_trim_stretch | ≤ 0.5 mV | 0.290 mV | tt, sample 13 | model search, extracted core | CI f4fea15 | met (stretch) |
-| sndr | ≥ 80 dB | 92.4 dB (worst of 8 runs 91.4 dB) | ss | model | sim 511888d | met |
-| dynamic_range | ≥ 92 dB | 97.7 dB (worst of 8 runs 96.7 dB) | tt | model | sim 511888d | met (stretch) |
-| loop_stability | ≥ 0.9 V | 1.05 V | tt and ff, RC 20% low | model | sim 511888d, CI f4fea15 | met |
-| model_density_tt, _ss, _ff | 0.610 to 0.640 | 0.62421, 0.62213, 0.62415 | | model, 16,384 periods | sim 511888d (tt, ss), CI f4fea15 (ff) | met |
-| density_agreement_tt, _ss, _ff (goals) | ≤ 0.01 | 0.00078, 0.00285, 0.00084 | | model against transistors | as the two rows above | met |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | CI f4fea15 | met |
-| logic_routing | 0 | 0 | | stock flow, sky130hd | CI f4fea15 | met |
-| logic_setup_slack, logic_hold_slack | ≥ 0 ns | 96.9 ns, 0.204 ns | slow and fast, 5% derate | stock flow, sky130hd | CI f4fea15 | met |
-| x1_peak_tt (project) | 0.168 to 0.312 V | 0.367 V | tt, +0.3 V | extracted core | CI f4fea15 | unmet, out of reach |
-| x2_peak_tt (project) | 0.0525 to 0.0975 V | 0.0804 V | tt, +0.3 V | extracted core | CI f4fea15 | met |
-| x1_rms and x2_rms, tt, ss, ff (project) | ≥ 0.05 V and ≥ 0.01 V | x1 0.142, 0.104, 0.166 V; x2 0.0386, 0.0255, 0.0469 V | +0.3 V | extracted core | CI f4fea15 | met |
-| model_x1_rms and model_x2_rms, tt, ss, ff (project) | ≥ 0.05 V and ≥ 0.01 V | x1 0.121, 0.0986, 0.158 V; x2 0.0364, 0.0289, 0.0499 V | +0.3 V | model | sim 511888d (tt, ss), CI f4fea15 (ff) | met |
-| x1_rms_agreement_tt, _ss, _ff (goals) | ≤ 0.14 | 0.169, 0.056, 0.051 | | model against transistors | as the two rows above | tt unmet |
-| x2_rms_agreement_tt, _ss, _ff (goals) | ≤ 0.27 | 0.061, 0.119, 0.060 | | model against transistors | as the two rows above | met |
-| model_c1, model_c2, model_k1_over_k2 (project) | 0.148 to 0.286, 0.111 to 0.214, 0.460 to 0.488 | 0.158, 0.124, 0.474 | ss | model block runs | sim 511888d | met |
-| trim_range (project) | −12.4 to 12.4 mV | −3.77 mV, 20 samples (−3.77 to 2.78) | tt, sample 10 | extracted core | CI f4fea15 | met |
-| trim_step_drift (project) | ≤ 2% | 1.69% | tt | schematic | CI f4fea15 | met |
-| trim_dac_phase_margin (project) | ≥ 45° | 81.9° | ff, −20 C | schematic | CI f4fea15 | met |
-| startup_share (project) | ≤ 0.01 | 0.0080 | ff, −20 C | schematic | CI f4fea15 | met |
-| integrator1_loop_rails, integrator1_noise_rails (project) | ≥ 0.2 V | 0.600 V, 0.600 V | ss, 85 C and tt, 85 C | extracted core | CI f4fea15 | met |
-| integrator1_reset_cm (project) | −0.15 to 0.15 V | 0.062 V | ss | extracted core | CI f4fea15 | met |
-| power_up_release_vdd (project) | ≥ 1.40 V | 1.620 V | ss | extracted core, whole macro | CI f4fea15 | met |
-| power_up_reset_vdd, _reset_vdd_dip (project) | ≥ 1.60 V | 1.6198 V, 1.6198 V | ss | extracted core, whole macro | CI f4fea15 | met |
-| power_up_bias, _reset_bias, _bias_dip (project) | ≥ 0.2, ≥ 0.3, ≥ 0.2 µA | 0.375, 0.405, 0.395 µA | ss | extracted core, whole macro | CI f4fea15 | met |
-| power_up_density, _density_dip (project) | 0.610 to 0.640 | 0.62498, 0.62498 | ss (ff with the late clock: 0.62499) | extracted core, whole macro | CI f4fea15 | met |
-| por_trip, por_hysteresis (project) | 1.40 to 1.58 V, ≥ 80 mV | 1.455 to 1.543 V, 127 mV | ff and ss | schematic | CI f4fea15 | met |
-| por_dip, por_current (project) | ≤ 0.1 V, ≤ 1.5 µA | 0.0052 V, 1.13 µA | ff | schematic | CI f4fea15 | met |
-| held_phase_margin, held_phase_cmfb_margin (drawn core alone) | ≥ 55°, ≥ 45° | 75.0°, 66.5° | ff, 85 C | extracted | CI f4fea15 | met |
-| antenna_violations (project, drawn core) | 0 | 0 of 387 nets | | Magic's antenna check | CI f4fea15 | met |
-| sr_integrator DRC, LVS, extraction | zero errors, match | 0 errors in KLayout and Magic, 220 devices and 27 ports match | | drawn | CI f4fea15 | met |
+| ones_density_tt | 0.610 to 0.640 | 0.62499 | tt, +0.3 V | extracted core | CI 13d67bb | met |
+| ones_density_ss | 0.610 to 0.640 | 0.62498 | ss, +0.3 V | extracted core | CI 13d67bb | met |
+| ones_density_ff | 0.610 to 0.640 | 0.62889 | ff, +0.3 V | extracted core | CI 13d67bb | met |
+| ones_density_negative | 0.235 to 0.265 | 0.24999 | tt, −0.6 V | extracted core | CI 13d67bb | met |
+| power | ≤ 45 µW | 25.3 µW | tt, +0.3 V | extracted core | CI 13d67bb | met |
+| opamp1_phase_margin | ≥ 55° | 75.0° | ff, 85 C | extracted core | CI 13d67bb | met |
+| opamp1_cmfb_phase_margin | ≥ 45° | 66.5° | ff, 85 C | extracted core | CI 13d67bb | met |
+| opamp2_phase_margin | ≥ 45° | 73.5° | ff, 85 C | schematic | CI 13d67bb | met |
+| opamp2_cmfb_phase_margin | ≥ 45° | 72.4° | ff, 85 C | schematic | CI 13d67bb | met |
+| bias_startup | ≥ 0.3 µA | 0.405 µA | ss, −20 C | schematic | CI 13d67bb | met |
+| bias_startup_match | 0.98 to 1.02 | 0.99998 | ff, 85 C | schematic | CI 13d67bb | met |
+| opamp1_dc_gain | ≥ 70 dB | 104.3 dB, 20 samples | ss, −20 C, sample 16 | schematic | CI 13d67bb | met |
+| input_noise | ≤ 30 µVrms | 8.89 µVrms | ss, 85 C | extracted core (.noise estimate) | CI 13d67bb | met |
+| offset_after_trim | ≤ 1.0 mV | 0.290 mV, 20 samples | tt, sample 13 | model search, extracted core | CI 13d67bb | met |
+| offset_after_trim_stretch | ≤ 0.5 mV | 0.290 mV | tt, sample 13 | model search, extracted core | CI 13d67bb | met (stretch) |
+| sndr | ≥ 80 dB | 92.4 dB (worst of 8 runs 91.4 dB) | ss | model | CI 13d67bb | met |
+| dynamic_range | ≥ 92 dB | 97.7 dB (worst of 8 runs 96.7 dB) | tt | model | CI 13d67bb | met (stretch) |
+| loop_stability | ≥ 0.9 V | 1.05 V | tt and ff, RC 20% low | model | CI 13d67bb | met |
+| model_density_tt, _ss, _ff | 0.610 to 0.640 | 0.62421, 0.62213, 0.62415 | | model, 16,384 periods | CI 13d67bb | met |
+| density_agreement_tt, _ss, _ff (goals) | ≤ 0.01 | 0.00078, 0.00285, 0.00475 | | model against transistors | as the two rows above | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | CI 13d67bb | met |
+| logic_routing | 0 | 0 | | stock flow, sky130hd | CI 13d67bb | met |
+| logic_setup_slack, logic_hold_slack | ≥ 0 ns | 96.9 ns, 0.204 ns | slow and fast, 5% derate | stock flow, sky130hd | CI 13d67bb | met |
+| x1_peak_tt (project) | 0.168 to 0.312 V | 0.371 V | tt, +0.3 V | extracted core | CI 13d67bb | unmet, out of reach |
+| x2_peak_tt (project) | 0.0525 to 0.0975 V | 0.0788 V | tt, +0.3 V | extracted core | CI 13d67bb | met |
+| x1_rms and x2_rms, tt, ss, ff (project) | ≥ 0.05 V and ≥ 0.01 V | x1 0.130, 0.100, 0.170 V; x2 0.0369, 0.0249, 0.0488 V | +0.3 V | extracted core | CI 13d67bb | met |
+| model_x1_rms and model_x2_rms, tt, ss, ff (project) | ≥ 0.05 V and ≥ 0.01 V | x1 0.121, 0.0986, 0.158 V; x2 0.0364, 0.0289, 0.0489 V | +0.3 V | model | CI 13d67bb | met |
+| x1_rms_agreement_tt, _ss, _ff (goals) | ≤ 0.14 | 0.072, 0.017, 0.076 | | model against transistors | as the two rows above | met |
+| x2_rms_agreement_tt, _ss, _ff (goals) | ≤ 0.27 | 0.012, 0.139, 0.0037 | | model against transistors | as the two rows above | met |
+| model_c1, model_c2, model_k1_over_k2 (project) | 0.148 to 0.286, 0.111 to 0.214, 0.460 to 0.488 | 0.158, 0.124, 0.474 | ss | model block runs | CI 13d67bb | met |
+| trim_range (project) | −12.4 to 12.4 mV | −3.77 mV, 20 samples (−3.77 to 2.78) | tt, sample 10 | extracted core | CI 13d67bb | met |
+| trim_step_drift (project) | ≤ 2% | 1.69% | tt | schematic | CI 13d67bb | met |
+| trim_dac_phase_margin (project) | ≥ 45° | 81.9° | ff, −20 C | schematic | CI 13d67bb | met |
+| startup_share (project) | ≤ 0.01 | 0.0080 | ff, −20 C | schematic | CI 13d67bb | met |
+| integrator1_loop_rails, integrator1_noise_rails (project) | ≥ 0.2 V | 0.600 V, 0.600 V | ss, 85 C and tt, 85 C | extracted core | CI 13d67bb | met |
+| integrator1_reset_cm (project) | −0.15 to 0.15 V | 0.062 V | ss | extracted core | CI 13d67bb | met |
+| power_up_release_vdd (project) | ≥ 1.40 V | 1.620 V | ss | extracted core, whole macro | CI 13d67bb | met |
+| power_up_reset_vdd, _reset_vdd_dip (project) | ≥ 1.60 V | 1.6197 V, 1.6196 V | ss | extracted core, whole macro | CI 13d67bb | met |
+| power_up_bias, _reset_bias, _bias_dip (project) | ≥ 0.2, ≥ 0.3, ≥ 0.2 µA | 0.405, 0.405, 0.405 µA | ss | extracted core, whole macro | CI 13d67bb | met |
+| power_up_density, _density_dip (project) | 0.610 to 0.640 | 0.62498, 0.61722 | ss (ff with the late clock: 0.62499, 0.62499) | extracted core, whole macro | CI 13d67bb | met |
+| por_trip, por_release (project) | 1.40 to 1.58 V; ≥ 0.9 of VDD | 1.462 to 1.517 V; 0.99996, all 120 samples released | tt, ss and ff at −20 and 85 C, 20 samples each | schematic | CI 13d67bb | met |
+| por_hysteresis, por_current (project) | ≥ 80 mV, ≤ 1.5 µA | 108 mV, 1.114 µA | ff, −20 C, sample 3; ff, 85 C, sample 9 | schematic | CI 13d67bb | met |
+| por_slow_ramp, por_enable, por_dip, por_ramp_current (project) | 1.40 to 1.58 V, ≤ 0.1 V, ≤ 0.1 V, ≤ 1.5 µA | 1.469 to 1.476 V, 0.00006 V, 0.0003 V, 1.081 µA | tt, ss and ff (worst ff, ss, ss, ff) | schematic | CI 13d67bb | met |
+| held_phase_margin, held_phase_cmfb_margin (drawn core alone) | ≥ 55°, ≥ 45° | 75.0°, 66.5° | ff, 85 C | extracted | CI 13d67bb | met |
+| antenna_violations (project, drawn core) | 0 | 0 of 387 nets | | Magic's antenna check | CI 13d67bb | met |
+| sr_integrator DRC, LVS, extraction | zero errors, match | 0 errors in KLayout and Magic, 220 devices and 27 ports match | | drawn | CI 13d67bb | met |
 
-The planted faults were run in the same CI run. The start-up device's gate on the wrong net fails bias_startup, the reset hold released one period early fails logic_bench, and a via left out of one Cint unit fails the LVS of sr_integrator. C2 drawn at twice its value could not be judged there, because model_c2 had no value at tt and ss without the fault either. A later `signoff run signoff/keisrmod.toml --only faults` on commit 8010a85 planted the three circuit and logic faults again: C2 doubled read c2 from 0.062 to 0.093 at the three corners against at least 0.111, the early reset gave 44 logic-bench failures, and the misplaced start-up gate left the bias at 0.01 nA at ss, −20 C. Its clean run of those rows had not finished when this README was written. A test applies a patch that swaps the model's phases to a copy of the model, and it is caught.
+The planted faults were run in the same CI run, and each was caught: the start-up device's gate on the wrong net fails bias_startup (0.012 nA at ss, −20 C), the reset hold released one period early fails logic_bench (44 failures), C2 drawn at twice its value fails model_c2 (0.062 to 0.093 at the three corners against at least 0.111), and a via left out of one Cint unit fails the LVS of sr_integrator. A test applies a patch that swaps the model's phases to a copy of the model, and it is caught.
 
-CI took 79.4 minutes (4761 s), against an aim of 30. signoff/keisrmod.toml took 4622 s of wall time and 389.7 CPU-minutes (23,252 s user and 132 s system), and signoff/sr_integrator.toml, beside it, 310 s and 12.9 CPU-minutes, so 402.6 CPU-minutes in all against the 249 of commit 985a45c. The runs added since 985a45c, in minutes of wall time summed over their runs on the loaded machine: power_up 31.8 (two runs), the rated-range run 25.5 (one), integrator1_latch 9.1 (three), por 6.6 (three) and the antenna check 1.7. The model bench took 8.4 minutes at ff, against 3.6 to 3.8 before, for its edge run and eight sine runs a figure. The same machine load stretched the locked runs too: the four modulator runs took 33.5 minutes each, against 18 to 19.5 minutes in the run of 5c1403e, and the 20 trim samples 6.8 minutes each. Since the total passed 300 CPU-minutes, the rated-range run, which is the modulator at other inputs, moved to `make range` (range/keisrmod.toml, record in range/record.md). Even without it the total stays above 300 CPU-minutes, most of it in the locked modulator and trim runs.
+CI took 59.3 minutes (3559 s) in the run of 13d67bb, against an aim of 30. The whole of `.ci/run` used 358.0 CPU-minutes (355.1 user, 2.9 system), against a budget of 240: signoff/keisrmod.toml took 3408 s of wall time and 342.7 CPU-minutes (20,410 s user and 155 s system), and signoff/sr_integrator.toml, beside it, 286 s and 11.9 CPU-minutes. The table gives each bench's minutes in that run, read from its run folders as the time from each run's deck to its last written file, summed over the runs. Every run is one single-threaded ngspice or one command, so these minutes stand for CPU-minutes; they sum to 358.9. The locked modulator and trim runs alone take 194 of them.
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| keisrmod | modulator | 4 | 109.1 |
+| keisrmod | trim | 20 | 84.9 |
+| keisrmod | por | 120 | 38.7 |
+| keisrmod | power_up | 2 | 32.2 |
+| keisrmod | model | 3 | 17.5 |
+| keisrmod | integrator1_loop | 6 | 13.5 |
+| keisrmod | integrator1_latch | 3 | 6.8 |
+| keisrmod | startup | 6 | 5.5 |
+| keisrmod | integrator1_noise | 6 | 4.8 |
+| keisrmod | logic_flow | 1 | 2.9 |
+| keisrmod | por_ramp | 3 | 2.1 |
+| keisrmod | opamp1_gain | 40 | 1.8 |
+| keisrmod | trim_dac | 3 | 1.2 |
+| keisrmod | trim_dac_loop | 6 | 0.3 |
+| keisrmod | integrator2_loop | 6 | 0.2 |
+| keisrmod | logic | 1 | under 0.1 |
+| keisrmod | faults: model with C2 doubled | 3 | 15.8 |
+| keisrmod | faults: startup with the gate moved | 6 | 5.4 |
+| keisrmod | faults: logic with the early reset | 1 | under 0.1 |
+| sr_integrator | core_loop | 6 | 14.6 |
+| sr_integrator | antenna | 1 | 1.4 |
+
+The rated-range run, which is the modulator at other inputs, runs outside CI by `make range` (range/keisrmod.toml, record in range/record.md).
 
 ## The drawn core
 
@@ -120,7 +147,7 @@ The rated range's ends run outside CI, by `make range`: the modulator at +0.9 V,
 
 ## Control logic
 
-The power-on clear comes from cells/por.spice. Its trip is a bandgap comparison. A divider from VDD feeds two PNP branches, of one unit and of 24 with R3 in series, whose currents are equal only where the divided supply equals Vbe1 plus (R1/R3)·ΔVbe, and a comparator on the two branch nodes decides. The trip therefore rests on resistor ratios, the PNPs and one comparator offset, and on no MOS threshold. por_n rises once the supply is past that trip, the bias runs at a third of its nominal value or more, EN is high and the supply is above a coarse supply-alive level of about 1.05 to 1.25 V, and only after all four have held for 10 to 25 µs, so the comparator's errors during a fast supply edge cannot release the logic. On release a part of the divider's top resistor is shorted, which gives the hysteresis. Its output joins EN on every asynchronous clear of the logic, so the integrators stay in reset until the supply is past the trip and the bias is up, and then for four periods after the synchroniser. A dip of the supply to 0.6 V clears the logic at once through the supply-alive check. The detector's figures are in the table of results.
+The power-on clear comes from cells/por.spice. Its trip is a bandgap comparison. A divider from VDD feeds two PNP branches, of one unit and of 24 with R3 in series, whose currents are equal only where the divided supply equals Vbe1 plus (R1/R3)·ΔVbe, and a comparator on the two branch nodes decides. The trip therefore rests on resistor ratios, the PNPs and one comparator offset, and on no MOS threshold. por_n rises once the supply is past that trip, the bias runs at a third of its nominal value or more, EN is high and the supply is above a coarse supply-alive level of about 1.05 to 1.25 V, and only after all four have held for 10 to 25 µs, so the comparator's errors during a fast supply edge cannot release the logic. On release a part of the divider's top resistor is shorted, which gives the hysteresis. por_n is pulled up only through a 45 nA copy of the bias current, so it cannot rise while the bias restarts after a short dip, and it rises in 1 to 2 µs into the logic's AND gate with EN. Its output joins EN on every asynchronous clear of the logic, so the integrators stay in reset until the supply is past the trip and the bias is up, and then for four periods after the synchroniser. A dip of the supply to 0.6 V clears the logic at once through the supply-alive check. The detector's figures are in the table of results.
 
 rtl/keisrmod_ctrl.sv is checked by a self-checking Icarus testbench against a reference model of its behaviour (benches/logic/keisrmod_ctrl_tb.sv, with EN dropped and raised five times close to clock edges, the flops started unknown and cleared by por_n alone, and supply dips) and by a reset test that counts unknown outputs (benches/logic/keisrmod_ctrl_reset_tb.sv). `make flow` runs the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) with slow and fast corners, and times each corner alone with a 5% derate (flow/sta.tcl). Both are command benches of the sign-off.
 
