@@ -523,7 +523,19 @@ and por_ramp benches, at the corner named.
   moved from 0.62499 to 0.62889 (161 ones in the 256-bit window instead of
   160), and the power_up density after the dip at ss from 0.62498 to
   0.61722. Nothing in the loop changed; the start state of its limit cycle
-  at a DC input is the likely cause, not analysed further here.
+  at a DC input is the likely cause of the rms, not analysed further here.
+- The 0.61722 is 39.5 ones in 64 periods. The ss power_up deck of that run,
+  rerun outside CI with DOUT, b and clear_n written out, shows DOUT falling
+  once, 34 ns after a rising clock edge while the clock sat high, with the
+  flop's D, reset and supply steady. Rerun with method=gear, the same fall
+  came in the first window instead (0.61722 there, 0.62498 after the dip),
+  and with the DOUT flop's nodes written out the flop's slave latch
+  (sky130_fd_sc_hd__dfrtn_1) went from 1.62 V to 0.11 V in one time step,
+  with its clock, D, reset and supply all steady, just as the comparator
+  began its decision. A held latch cannot flip with no input, so this is
+  ngspice's solution jumping to the latch's other state at that step, not
+  the circuit. Not changed here: the benches' solver settings are as before.
+  Whether the ff density's extra one has the same cause was not checked.
 - The bias core starts slowly at ss, -20 C. On a 1 ms ramp it stayed near
   5 nA up to 1.55 V and started at 1.58 V, and held at a fixed supply it
   starts after 10 us at 1.62 V, 0.1 ms at 1.4 V and 0.4 ms at 1.2 V. So on a
